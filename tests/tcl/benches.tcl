@@ -1,0 +1,628 @@
+source tests/harness.tcl
+source benches/kickback.tcl
+source benches/noise.tcl
+
+set sizes [table::read sizing/sar_front.sizes]
+set lsb [table::get $sizes lsb]
+set vdd 3.3
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc rounded {figures} {
+    lsort -stride 2 [dict map {name value} $figures {format %.6g $value}]
+}
+
+# Synthetic waveforms
+
+# Value of a piecewise-linear list of time and value corners, held flat
+# before the first corner and after the last.
+proc level {corners time} {
+    lassign $corners previous_time previous_value
+    if {$time <= $previous_time} {
+        return $previous_value
+    }
+    foreach {corner value} $corners {
+        if {$time <= $corner} {
+            return [expr {$previous_value + ($value - $previous_value) * ($time - $previous_time) / ($corner - $previous_time)}]
+        }
+        set previous_time $corner
+        set previous_value $value
+    }
+    return $previous_value
+}
+
+proc clock_corners {pulses} {
+    global vdd
+    set corners {0 0.0}
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        lappend corners [expr {$rise - 0.05}] 0.0 [expr {$rise + 0.05}] $vdd \
+            [expr {$fall - 0.05}] $vdd [expr {$fall + 0.05}] 0.0
+    }
+    return $corners
+}
+
+proc output_corners {edges} {
+    global vdd
+    set corners {0 0.0}
+    foreach edge $edges {
+        lassign $edge at reset
+        lappend corners [expr {$at - 0.1}] 0.0 [expr {$at + 0.1}] $vdd $reset $vdd [expr {$reset + 0.2}] 0.0
+    }
+    return $corners
+}
+
+proc held_corners {held} {
+    set corners [list 0 [expr {1.65 + [lindex $held 0]}]]
+    set previous [lindex $held 0]
+    foreach {at value} [lrange $held 1 end] {
+        lappend corners [expr {$at - 0.1}] [expr {1.65 + $previous}] [expr {$at + 0.1}] [expr {1.65 + $value}]
+        set previous $value
+    }
+    return $corners
+}
+
+# The kick lands on the negative plate, so a spike of height h moves the
+# differential by h.
+proc spike_corners {spikes} {
+    set corners {0 1.65}
+    foreach spike $spikes {
+        lassign $spike at height
+        lappend corners [expr {$at - 1.0}] 1.65 $at [expr {1.65 - $height}] [expr {$at + 1.0}] 1.65
+    }
+    return $corners
+}
+
+# Bench columns from corners in ns. Pulses are {rise fall}, output edges
+# {at reset}, held is the first differential then {time value} steps, and
+# spikes are {time height}.
+proc waveforms {stop pulses {outp {}} {outn {}} {held 0.0} {spikes {}}} {
+    global vdd
+    set signals [dict create v(cmpclk) [clock_corners $pulses] v(outp) [output_corners $outp] \
+        v(outn) [output_corners $outn] v(xdut.vtop_p) [held_corners $held] \
+        v(xdut.vtop_n) [spike_corners $spikes]]
+    set times [list 0 $stop]
+    dict for {name corners} $signals {
+        foreach {at value} $corners {
+            lappend times $at
+        }
+    }
+    set kept {}
+    foreach at [lsort -real -unique $times] {
+        if {$at <= $stop} {
+            lappend kept $at
+        }
+    }
+    set times $kept
+    set data [dict create time [lmap at $times {expr {$at * 1e-9}}] v(vdd) [lrepeat [llength $times] $vdd]]
+    dict for {name corners} $signals {
+        dict set data $name [lmap at $times {level $corners $at}]
+    }
+    return $data
+}
+
+proc text_file {name text} {
+    set path [file join [harness::temporary_folder] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Cycles
+
+harness::case cycles_found {
+    set data [waveforms 100 {{10 20} {40 55} {70 80}}]
+    lmap cycle [decision::cycles $data $vdd] {
+        lmap edge $cycle {format %.6g [expr {$edge * 1e9}]}
+    }
+} {{10 20} {40 55} {70 80}}
+
+harness::case cycles_none {
+    decision::cycles [waveforms 100 {}] $vdd
+} {}
+
+harness::refuses cycles_never_falls {
+    decision::cycles [waveforms 100 {{10 20} {40 120}}] $vdd
+} {decision: CMPCLK rises at 4*e-8 s and does not fall before the data ends}
+
+# One decision
+
+proc decide {outp outn {held 0.0}} {
+    global vdd
+    set result [decision::one [waveforms 70 {{20 50}} $outp $outn $held] $vdd 20e-9 50e-9]
+    set delay [dict get $result delay]
+    if {$delay ne ""} {
+        set delay [format %.6g [expr {$delay * 1e9}]]
+    }
+    list [dict get $result winner] $delay
+}
+
+harness::case one_outp_first {
+    decide {{32 50}} {{38 50}}
+} {outp 12}
+
+harness::case one_outn_first {
+    decide {{40 50}} {{29 50}}
+} {outn 9}
+
+harness::case one_outp_alone {
+    decide {{27.5 50}} {}
+} {outp 7.5}
+
+harness::case one_neither {
+    decide {} {}
+} {none {}}
+
+harness::case one_after_fall {
+    decide {{55 60}} {}
+} {none {}}
+
+# The plate steps up and settles just before the reading at 15 ns, and
+# steps again before the clock rises at 20 ns.
+harness::case one_held_before_clock {
+    set data [waveforms 70 {{20 50}} {{30 50}} {} {0.001 14.85 0.003 15.4 0.007}]
+    set rise [measure::crossing [dict get $data time] [dict get $data v(cmpclk)] [expr {$vdd / 2}] rise 0 70e-9]
+    format %.6g [dict get [decision::one $data $vdd $rise 50e-9] held]
+} 0.003
+
+# Figures of the decision bench
+
+# Three pulses, the second at +0.5 LSB and the third at -0.5 LSB, with the
+# given output edges in ns after each rise.
+proc decision_data {positive negative} {
+    global lsb
+    set outp {}
+    set outn {}
+    foreach {decision rise} [list $positive 60 $negative 110] {
+        lassign $decision sense after
+        if {$sense ne "none"} {
+            lappend $sense [list [expr {$rise + $after}] [expr {$rise + 30}]]
+        }
+    }
+    waveforms 160 {{10 40} {60 90} {110 140}} $outp $outn [list 0.0 50 [expr {$lsb / 2}] 100 [expr {-$lsb / 2}]]
+}
+
+proc decision_figures {positive negative} {
+    global vdd lsb
+    lassign [decision::figures [decision_data $positive $negative] $vdd $lsb] figures notes
+    list [rounded $figures] $notes
+}
+
+harness::case figures_positive_slower {
+    decision_figures {outp 12} {outn 8}
+} {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_neg_ns 8 tdec_ns 12 tdec_pos_ns 12} {}}
+
+harness::case figures_negative_slower {
+    decision_figures {outp 8} {outn 17}
+} {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_neg_ns 17 tdec_ns 17 tdec_pos_ns 8} {}}
+
+harness::case figures_wrong_positive {
+    decision_figures {outn 12} {outn 8}
+} {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_neg_ns 8} {{OUTN won at +0.5 LSB, the wrong sense}}}
+
+harness::case figures_wrong_negative {
+    decision_figures {outp 12} {outp 8}
+} {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_pos_ns 12} {{OUTP won at -0.5 LSB, the wrong sense}}}
+
+harness::case figures_no_decision {
+    decision_figures {outp 12} {none 0}
+} {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_pos_ns 12} {{no decision at -0.5 LSB while CMPCLK was high}}}
+
+# OUTN wins the first pulse, which is no measured decision.
+harness::case figures_first_dropped {
+    set held [list 0.0 50 [expr {$lsb / 2}] 100 [expr {-$lsb / 2}]]
+    set data [waveforms 160 {{10 40} {60 90} {110 140}} {{72 90}} {{25 40} {118 140}} $held]
+    lassign [decision::figures $data $vdd $lsb] figures notes
+    list [rounded $figures] $notes
+} {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_neg_ns 8 tdec_ns 12 tdec_pos_ns 12} {}}
+
+harness::refuses figures_two_pulses {
+    decision::figures [waveforms 100 {{10 40} {60 90}}] $vdd $lsb
+} {decision: expected three CMPCLK pulses, found 2}
+
+harness::refuses figures_four_pulses {
+    decision::figures [waveforms 200 {{10 40} {60 90} {110 140} {160 190}}] $vdd $lsb
+} {decision: expected three CMPCLK pulses, found 4}
+
+harness::refuses figures_missing_column {
+    set data [decision_data {outp 12} {outn 8}]
+    dict unset data v(outn)
+    decision::figures $data $vdd $lsb
+} {*v(outn)*}
+
+# Decision time model
+
+harness::case model_tt {
+    set capacitance [table::get $sizes cmp_cint]
+    set swing [table::get $sizes cmp_swing_tt]
+    set tail [expr {[table::get $sizes cmp_tail_ratio] * [table::get $sizes cmp_ibias]}]
+    set tau [table::get $sizes cmp_latch_tau]
+    set gm_id [table::get $sizes cmp_gm_id_tt]
+    set hand [expr {$capacitance * $swing / ($tail / 2.0)
+        + $tau * log([table::get $sizes vdd] / ($gm_id * $swing * $lsb / 2.0))}]
+    near [decision::model $sizes tt] $hand 1e-12
+} 1
+
+harness::refuses model_unknown_corner {
+    decision::model $sizes hot
+} {decision: the sizes table has no cmp_swing_hot for corner hot}
+
+# Kickback peak
+
+proc peak {spikes} {
+    set data [waveforms 100 {{20 40}} {} {} 0.001 $spikes]
+    format %.6g [kickback::peak $data 20e-9 50e-9]
+}
+
+harness::case peak_positive {
+    peak {{25 0.004}}
+} 0.004
+
+harness::case peak_negative {
+    peak {{25 -0.003}}
+} 0.003
+
+harness::case peak_larger_first {
+    peak {{25 0.005} {35 -0.002}}
+} 0.005
+
+harness::case peak_larger_second {
+    peak {{25 -0.002} {35 0.005}}
+} 0.005
+
+harness::case peak_negative_larger_second {
+    peak {{25 0.002} {35 -0.006}}
+} 0.006
+
+# The window runs from 15 ns to 65 ns.
+harness::case peak_outside_window {
+    peak {{10 0.02} {25 0.004} {70 -0.02}}
+} 0.004
+
+# Kickback figures
+
+# Ten pulses 50 ns apart. After the dropped conversion come +0.5 LSB,
+# -0.5 LSB, the positive end and the negative end. Spikes and left errors
+# are given in LSB.
+proc kickback_data {spike_pos spike_neg left_pos left_neg {pulses 10} {outp {{130 140}}}} {
+    global lsb
+    set cycles {}
+    for {set index 0} {$index < $pulses} {incr index} {
+        set rise [expr {20 + 50 * $index}]
+        lappend cycles [list $rise [expr {$rise + 20}]]
+    }
+    set held [list 0.0 100 [expr {$lsb / 2}] 200 [expr {-$lsb / 2}] 300 1.0 \
+        350 [expr {1.0 + $left_pos * $lsb}] 400 -1.0 450 [expr {-1.0 - $left_neg * $lsb}]]
+    set spikes [list [list 125 [expr {$spike_pos * $lsb}]] [list 225 [expr {-$spike_neg * $lsb}]]]
+    waveforms 520 $cycles $outp {{230 240}} $held $spikes
+}
+
+proc kickback_figures {args} {
+    global vdd lsb
+    lassign [kickback::figures [kickback_data {*}$args] $vdd $lsb 50e-9] figures notes
+    set chosen {}
+    foreach name {peak_pos_lsb peak_neg_lsb left_pos_lsb left_neg_lsb kick_lsb full_pos_v full_neg_v} {
+        lappend chosen [format %.6g [dict get $figures $name]]
+    }
+    list $chosen $notes
+}
+
+harness::case kickback_from_peak {
+    kickback_figures 0.08 0.03 0.05 0.02
+} {{0.08 0.03 0.05 0.02 0.08 1 -1} {}}
+
+harness::case kickback_from_left {
+    kickback_figures 0.03 0.04 0.06 0.09
+} {{0.03 0.04 0.06 0.09 0.09 1 -1} {}}
+
+harness::case kickback_held {
+    set figures [lindex [kickback::figures [kickback_data 0.08 0.03 0.05 0.02] $vdd $lsb 50e-9] 0]
+    list [format %.6g [dict get $figures held_pos_lsb]] [format %.6g [dict get $figures held_neg_lsb]]
+} {0.5 -0.5}
+
+harness::case kickback_no_decision {
+    lindex [kickback_figures 0.08 0.03 0.05 0.02 10 {}] 1
+} {{the decision at +0.5 LSB gave none, not outp}}
+
+harness::refuses kickback_nine_pulses {
+    kickback::figures [kickback_data 0.08 0.03 0.05 0.02 9] $vdd $lsb 50e-9
+} {kickback: expected ten CMPCLK pulses, found 9}
+
+# Raw files
+
+set channel [open tests/cases/bench_noise.raw r]
+set raw_text [read $channel]
+close $channel
+
+proc raw_variant {changes} {
+    global raw_text
+    text_file case.raw [string map $changes $raw_text]
+}
+
+harness::case raw_read {
+    set raw [noise::read_raw tests/cases/bench_noise.raw]
+    list [dict get $raw names] [dict get $raw rows]
+} {{frequency onoise_spectrum some_name} {{1.0e+03 2.0e-08 3.0e-09} {1.0e+04 1.0e-08 4.0e-09}}}
+
+harness::case raw_column {
+    set raw [noise::read_raw tests/cases/bench_noise.raw]
+    list [noise::column $raw some_name] [noise::column $raw frequency]
+} {{3.0e-09 4.0e-09} {1.0e+03 1.0e+04}}
+
+harness::refuses raw_column_twice {
+    set raw [noise::read_raw [raw_variant {some_name onoise_spectrum}]]
+    noise::column $raw onoise_spectrum
+} {noise: the raw file has 2 columns named onoise_spectrum}
+
+harness::refuses raw_column_absent {
+    noise::column [noise::read_raw tests/cases/bench_noise.raw] inoise_spectrum
+} {noise: the raw file has 0 columns named inoise_spectrum}
+
+harness::refuses raw_missing {
+    noise::read_raw tests/cases/bench_absent.raw
+} {noise: no raw file at tests/cases/bench_absent.raw}
+
+harness::refuses raw_point_count {
+    noise::read_raw [raw_variant {"No. Points: 2" "No. Points: 3"}]
+} {noise: *case.raw holds 8 fields for 3 points of 3 variables}
+
+harness::refuses raw_not_a_number {
+    noise::read_raw [raw_variant {4.0e-09 4.0e-O9}]
+} {noise: *case.raw holds a value that is not a number: 4.0e-O9}
+
+# ngspice prints a NaN density as nan, which string is double takes for a
+# number.
+harness::case raw_nan {
+    catch {noise::read_raw [raw_variant {4.0e-09 nan}]} message
+    string match {noise: *case.raw holds a value that is not a number: nan} $message
+} 1
+
+harness::refuses raw_out_of_order {
+    noise::read_raw [raw_variant {" 0\t" " 1\t" " 1\t" " 0\t"}]
+} {noise: *case.raw, point 0 is out of order}
+
+harness::refuses raw_not_raw {
+    noise::read_raw tests/cases/measure_wrdata.data
+} {noise: tests/cases/measure_wrdata.data is not an ASCII raw file}
+
+# Source fit
+
+proc log_grid {low high per_decade} {
+    set frequencies {}
+    for {set index 0} {[set frequency [expr {$low * pow(10.0, double($index) / $per_decade)}]] <= $high * 1.000001} {incr index} {
+        lappend frequencies $frequency
+    }
+    return $frequencies
+}
+
+set fit_grid [log_grid 1e3 2e7 20]
+
+proc densities {frequencies white flicker alpha} {
+    lmap frequency $frequencies {expr {sqrt($white + $flicker * pow($frequency, -$alpha))}}
+}
+
+proc fit_close {fit white flicker alpha} {
+    list [near [dict get $fit white] $white 0.03] [near [dict get $fit flicker] $flicker 0.03] \
+        [near [dict get $fit alpha] $alpha 0.03]
+}
+
+harness::case fit_alpha_one {
+    fit_close [noise::fit $fit_grid [densities $fit_grid 1e-26 3e-20 1.0] 1e3 2e7] 1e-26 3e-20 1.0
+} {1 1 1}
+
+harness::case fit_alpha_point_eight {
+    fit_close [noise::fit $fit_grid [densities $fit_grid 1e-26 3e-20 0.8] 1e3 2e7] 1e-26 3e-20 0.8
+} {1 1 1}
+
+harness::refuses fit_zero {
+    noise::fit {1e3 1e4 1e5 1e6} {1e-12 0.0 1e-13 1e-13} 1e3 1e6
+} {noise: a density of 0.0 can't be fitted}
+
+harness::refuses fit_negative {
+    noise::fit {1e3 1e4 1e5 1e6} {1e-12 1e-12 -1e-13 1e-13} 1e3 1e6
+} {noise: a density of -1e-13 can't be fitted}
+
+harness::refuses fit_three_in_band {
+    noise::fit {1e3 1e4 1e5 1e6 1e7} {1e-12 1e-12 1e-13 1e-13 1e-13} 1e4 1e6
+} {noise: fewer than four points of the spectrum lie between 1e4 and 1e6 Hz}
+
+# trnoise sources
+
+proc trnoise_fields {white flicker alpha step} {
+    set text [noise::trnoise [dict create white $white flicker $flicker alpha $alpha] $step]
+    if {![regexp {^trnoise\((\S+) (\S+) (\S+) (\S+)\)$} $text -> amplitude interval exponent flicker_amplitude]} {
+        error "not a trnoise value: $text"
+    }
+    set pi [expr {acos(-1.0)}]
+    list [near $amplitude [expr {sqrt($white / (2.0 * $step))}] 1e-5] [expr {$interval == $step}] \
+        [expr {$exponent == $alpha}] \
+        [near $flicker_amplitude [expr {sqrt($flicker * pow(2.0 * $pi * $step, $alpha) / (2.0 * $step))}] 1e-5]
+}
+
+harness::case trnoise_alpha_one {
+    trnoise_fields 1e-26 3e-20 1.0 5e-9
+} {1 1 1 1}
+
+harness::case trnoise_alpha_point_eight {
+    trnoise_fields 4e-26 2e-21 0.8 5e-9
+} {1 1 1 1}
+
+# A transient of the source alone across 1 ohm, whose spectrum must match
+# W + K/f^a in bands on either side of the corner near 3 MHz. The ngspice
+# here draws new trnoise samples on every run whatever the seed option. The
+# record is long enough that the lower band scatters by about 2.5% from run
+# to run, so the 10% bound sits four of those away.
+harness::case trnoise_spectrum {
+    set step 5e-9
+    set points 524288
+    set folder [harness::temporary_folder]
+    set source [noise::trnoise [dict create white 1e-26 flicker 3e-20 alpha 1.0] $step]
+    set channel [open [file join $folder source.sp] w]
+    puts $channel [join [list "trnoise source" "vsource node 0 $source" "rload node 0 1" \
+        ".option seed=1" .control "set num_threads=1" "tran $step [expr {$points * $step}] 0 $step" \
+        linearize "set wr_singlescale" "set wr_vecnames" "wrdata source.data v(node)" .endc .end] \n]
+    close $channel
+    exec -ignorestderr sh -c "cd '$folder' && ngspice -b source.sp >source.log 2>&1"
+
+    set samples [dict get [measure::read_columns [file join $folder source.data] v(node)] v(node)]
+    set spectrum [measure::psd $samples $step 2048]
+    lmap {low high} {2e5 1e6 1e6 5e6} {
+        set expected {}
+        foreach bin $spectrum {
+            set frequency [lindex $bin 0]
+            if {$frequency >= $low && $frequency < $high} {
+                lappend expected [expr {1e-26 + 3e-20 / $frequency}]
+            }
+        }
+        near [measure::band_mean $spectrum $low $high] [expr {[tcl::mathop::+ {*}$expected] / [llength $expected]}] 0.1
+    }
+} {1 1}
+
+# Integrated noise
+
+harness::case integrate_white {
+    set frequencies [log_grid 1e3 1e9 100]
+    set density 10e-9
+    set total [noise::integrate $frequencies [lrepeat [llength $frequencies] $density] 150e-9 1e3]
+    near $total [expr {sqrt($density * $density / (2.0 * 150e-9))}] 0.03
+} 1
+
+harness::refuses integrate_zero {
+    set frequencies [log_grid 1e3 1e9 100]
+    noise::integrate $frequencies [lrepeat [llength $frequencies] 0.0] 150e-9 1e3
+} {noise: the integrated noise is not positive*}
+
+# Transfer of a source to its sense
+
+set ramp_source {0.0 0.3 -0.2 0.7 1.1 -0.5 0.2 0.9 -0.8 0.4 0.6}
+
+harness::case transfer_double {
+    format %.9g [noise::transfer $ramp_source [lmap value $ramp_source {expr {2.0 * $value + 0.25}}]]
+} 2
+
+harness::refuses transfer_unequal {
+    noise::transfer $ramp_source [lrange $ramp_source 1 end]
+} {noise: a source and its sense need ten samples or more of equal count}
+
+harness::refuses transfer_nine {
+    noise::transfer [lrange $ramp_source 0 8] [lrange $ramp_source 0 8]
+} {noise: a source and its sense need ten samples or more of equal count}
+
+harness::refuses transfer_constant_zero {
+    noise::transfer [lrepeat 11 0.0] $ramp_source
+} {noise: the source does not move}
+
+# The mean of a constant 0.1 rounds away from 0.1, so the sum of squares
+# is a rounding residue above zero rather than zero.
+harness::case transfer_constant {
+    catch {noise::transfer [lrepeat 11 0.1] $ramp_source} message
+    set message
+} {noise: the source does not move}
+
+# S-curve phases
+
+proc rising {points} {
+    global vdd
+    set count 0
+    set previous 0.0
+    foreach {time value} $points {
+        if {$previous < $vdd / 2 && $value >= $vdd / 2} {
+            incr count
+        }
+        set previous $value
+    }
+    return $count
+}
+
+# Blocks of the S-curve as the plain timing places them, 8 us of hold, one
+# dropped conversion of 10 us, then 7 offsets of 2 us track, 200 ns settle
+# and 40 cycles. The S-curve clocks faster than a conversion, so a cycle is
+# noise::cycle rather than t_cycle, and every corner sits half a noise step
+# later, off the trnoise grid.
+proc block_starts {} {
+    set starts {8e-6 18e-6}
+    for {set index 1} {$index <= 7} {incr index} {
+        lappend starts [expr {18e-6 + $index * (2e-6 + 200e-9 + 40 * $noise::cycle)}]
+    }
+    return $starts
+}
+
+harness::case phases_counts {
+    set phases [noise::phases $sizes]
+    list [rising [dict get $phases clock]] [rising [dict get $phases sample]] \
+        [near [dict get $phases stop] [expr {[lindex [block_starts] end] + $noise::step / 2}] 1e-12]
+} [list [expr {12 + 7 * 40}] 8 1]
+
+harness::case phases_blocks {
+    set blocks [dict get [noise::phases $sizes] blocks]
+    list [lmap block $blocks {lrange $block 0 1}] [lmap block $blocks start [lrange [block_starts] 0 end-1] {
+        near [lindex $block 2] [expr {$start + $noise::step / 2}] 1e-12
+    }]
+} {{{0 12} {0 40} {3 40} {-2 40} {1 40} {-3 40} {2 40} {-1 40}} {1 1 1 1 1 1 1 1}}
+
+harness::case phases_clock_high {
+    set clock [dict get [noise::phases $sizes] clock]
+    list [near [expr {[lindex $clock 6] - [lindex $clock 2]}] $noise::evaluate 1e-9] \
+        [near [expr {[lindex $clock 10] - [lindex $clock 2]}] $noise::cycle 1e-9]
+} {1 1}
+
+harness::case phases_times_ascending {
+    set phases [noise::phases $sizes]
+    lmap name {clock sample} {
+        set times [lmap {time value} [dict get $phases $name] {set time}]
+        expr {$times eq [lsort -real $times]}
+    }
+} {1 1}
+
+harness::case phases_off_grid {
+    set phases [noise::phases $sizes]
+    set nearest 1.0
+    foreach {time value} [concat [lrange [dict get $phases clock] 2 end] [lrange [dict get $phases sample] 2 end]] {
+        set steps [expr {$time / $noise::step}]
+        set nearest [expr {min($nearest, abs($steps - round($steps)))}]
+    }
+    expr {$nearest >= 0.05}
+} 1
+
+# S-curve decisions
+
+# Eight pulses 30 ns apart, the first two skipped. Each pulse holds its
+# own differential and is decided by outp, outn or neither.
+proc scurve_data {pulses} {
+    set cycles {}
+    set outp {}
+    set outn {}
+    set held {0.0}
+    set index 0
+    foreach {winner differential} $pulses {
+        set rise [expr {10 + 30 * $index}]
+        lappend cycles [list $rise [expr {$rise + 15}]]
+        lappend held [expr {$rise - 8}] $differential
+        if {$winner ne "none"} {
+            lappend $winner [list [expr {$rise + 6}] [expr {$rise + 15}]]
+        }
+        incr index
+    }
+    waveforms [expr {30 * $index + 10}] $cycles $outp $outn $held
+}
+
+set scurve [scurve_data {outp 0.0 outn 0.0 outp 1e-4 outn -2e-4 none 5e-4 outp 3e-4 outn -1e-4 outn -4e-4}]
+
+harness::case decisions_mapped {
+    set result [noise::decisions $scurve $vdd 2 {0 3 -2} 2]
+    list [lmap offset [dict get $result offsets] {format %.6g $offset}] [dict get $result ones] \
+        [dict get $result levels] [dict get $result undecided]
+} {{0.0001 -0.0002 0.0003 -0.0001 -0.0004} {1 0 1 0 0} {0 0 3 -2 -2} 1}
+
+harness::refuses decisions_too_few {
+    noise::decisions $scurve $vdd 2 {0 3 -2} 3
+} {noise: expected 9 counted decisions, found 6}
+
+harness::refuses decisions_too_many {
+    noise::decisions $scurve $vdd 1 {0 3 -2} 2
+} {noise: expected 6 counted decisions, found 7}
+
+harness::done
