@@ -84,7 +84,10 @@ or run that now covers it. Where that part does not exist yet, the entry says
        invalid.
      - The smoke decks of the switch and of sar_front start with a hold
        phase, and the conversion smoke deck drops its first conversion.
-       Not built yet: the thd and power benches.
+       So do the decision, kickback and noise benches, which signoff runs
+       on the sar_front schematic at tt, ss and ff, and their post scripts
+       count only the conversions after the first. Not built yet: the thd
+       and power benches.
    * - DR8
      - medium
      - The plan's gate drive of k·VDD left out the -(1-k)·VIN term, and with
@@ -122,9 +125,12 @@ or run that now covers it. Where that part does not exist yet, the entry says
        after a full-scale residue.
      - sizing/comparator.tcl keeps the pair at one finger for 0.072 LSB
        of kickback with the 10.6 fF unit (tests/tcl/sizing_comparator.tcl,
-       case kickback_hand), and the comparator smoke deck measures 0.063
-       LSB at tt on 8 pF plates. Not built yet: the kickback bench with
-       both cases.
+       case kickback_hand). The kickback bench runs both cases in sar_front
+       at tt, ss and ff (benches/kickback.sp, with tests in
+       tests/tcl/benches.tcl). What a full-scale decision leaves at the
+       next decision is 0.012 LSB to 0.063 LSB, but the peak at ±0.5 LSB is
+       0.73 LSB, a spike of about 1 ns after the decision, and the row is
+       listed as missed in signoff/pending (doc/comparator.md).
 
 Second review
 -------------
