@@ -124,14 +124,7 @@ proc decision::main {} {
         dict set figures model_ns $model
         dict set figures model_ratio [expr {[dict get $figures tdec_ns] / $model}]
     }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    measure::print $figures
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch decision::main message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::run_script [info script] decision::main

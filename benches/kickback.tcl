@@ -71,14 +71,7 @@ proc kickback::main {} {
     set peak [measure::greatest [list [dict get $figures peak_pos_lsb] [dict get $figures peak_neg_lsb]]]
     dict set figures model_ratio [expr {$peak / $model}]
 
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    measure::print $figures
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch kickback::main message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::run_script [info script] kickback::main

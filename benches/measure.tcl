@@ -629,3 +629,25 @@ proc measure::loglog {xs ys x} {
     set logs_y [lmap value $ys {expr {log($value)}}]
     return [expr {exp([interpolate $caller $logs_x $logs_y [expr {log($x)}]])}]
 }
+
+# Output
+
+proc measure::print {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Runs command when script is the one that tclsh was started with, so that
+# a test can source the script for its procedures. An error becomes a
+# message and exit status 1, which signoff takes as a failed run.
+proc measure::run_script {script command} {
+    global argv0
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch {uplevel #0 $command} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -557,9 +557,7 @@ proc noise::main {} {
     foreach side {p n} {
         puts "noise: source $side is [dict get $sources $side]"
     }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    measure::print $figures
 }
 
 # Gain of a sensed current against its source, by least squares after the
@@ -582,9 +580,4 @@ proc noise::transfer {source sensed} {
     return [expr {$product / $square}]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch noise::main message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::run_script [info script] noise::main

@@ -644,4 +644,12 @@ harness::case wrdata_clock_edge {
     list [format %.6g $edge] [format %.6g [measure::at $time [dict get $columns v(outp)] $edge]]
 } {4e-11 0.83}
 
+# Script entry
+
+harness::case run_script_elsewhere {
+    set ran 0
+    measure::run_script tests/cases/other_script.tcl {set ran 1}
+    set ran
+} 0
+
 harness::done
