@@ -1,6 +1,6 @@
 # CI budget
 
-CI has 60 minutes on a machine of two cores. The tests run one after another on one core, and so does each ngspice run, so the wall time of `make ci` comes close to the sum of the core-minutes below. We measured each step of `make ci` alone with `/usr/bin/time`, one after another in a clean clone, and each smoke deck with single `signoff sim` runs on the schematics. A clean-clone run of `.ci/run` with an empty HOME took 7.4 minutes for `make ci`.
+CI has 60 minutes on a machine of two cores. The tests run one after another on one core, and so does each ngspice run, while signoff runs as many simulations side by side as the machine has cores. We measured each step of `make ci` alone with `/usr/bin/time`, one after another in a clean clone, and each deck with single `signoff sim` runs on the schematics. A clean-clone run of `.ci/run` with an empty HOME, on the commit that added the decision and kickback benches, took 25.5 minutes on a machine of eight cores, of which the tests took 16.5 minutes, signoff's spec check 6 minutes and its faults check 2.6 minutes. Another long simulation shared that machine, and the smoke suite took 13 minutes there against 6.3 minutes measured alone.
 
 ## Build and tests
 
