@@ -49,4 +49,18 @@ The transient models of the kit carry no noise, so the noise bench adds it. It i
 
 The bench is not part of signoff's runs yet, for two reasons. First, its S-curve is too slow. The small differentials need reltol=1e-5, and then each decision in sar_front costs about 270 steps at about 25 ms each. A run at tt of the 280 decisions did not end within signoff's 30 minutes, which for three corners is more than CI has. Second, this ngspice draws new trnoise samples on every run whatever the seed, so no figure of the bench would repeat. The sources have to become seeded waveforms of our own, and the S-curve has to become cheaper, before the bench joins CI. Until then it runs by hand as `signoff sim signoff/sar_front.toml noise_scurve --schematic --corner tt`, and the noise rows stay open in signoff/pending. tests/tcl/benches.tcl checks trnoise's white and 1/f scaling in a transient of its own, and tests/tcl/measure.tcl checks the probit fit on synthetic decisions of known σ.
 
+One hand run at tt, `signoff sim signoff/sar_front.toml noise --schematic --corner tt` with the bench under its row's name on the commit that adds it, took 65 minutes while CI shared the machine. Its figures are below, and another run would give other ones.
+
+| Figure | tt |
+|---|---|
+| noise.noise_uvrms, S-curve σ | 172.1 |
+| noise.centre_uv | 20.9 |
+| noise.model_uvrms, integrated .noise | 132.3 |
+| noise.model_ratio | 1.30 |
+| noise.psd_error_pct, worst band of both sources | 3.2 |
+| noise.integration_ns, C·swing/Id | 142.2 |
+| noise.pair_current_na, each side | 282.8 |
+
+The shares of ones at the seven offsets from -400 uV to +400 uV were 0, 0, 0.4, 0.3, 0.65, 0.975 and 1. σ lies under the 250 uV row but over the plan's budget of 150 uV, since the sizing left out the pair's flicker noise.
+
 Two parts of the comparator's noise are left out even then. The kT/C that the reset devices leave on the integration nodes is a sample taken as CMPCLK rises, which a stationary source can't give without steps far below 1 ns, and the sizing estimates it at 22 uV at tt and 36 uV at ss, referred to the input. The latch's own noise is divided by the preamp's gain squared. The S-curve would therefore read a little low, by about 3% at ss if the reset noise adds in quadrature.
