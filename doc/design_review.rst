@@ -84,9 +84,10 @@ or run that now covers it. Where that part does not exist yet, the entry says
        invalid.
      - The smoke decks of the switch and of sar_front start with a hold
        phase, and the conversion smoke deck drops its first conversion.
-       So do the decision, kickback and noise benches, which signoff runs
-       on the sar_front schematic at tt, ss and ff, and their post scripts
-       count only the conversions after the first. Not built yet: the thd
+       So do the decision and kickback benches, which signoff runs on the
+       sar_front schematic at tt, ss and ff, and the noise bench, which runs
+       by hand so far. Their post scripts count only the conversions after
+       the first. Not built yet: the thd
        and power benches.
    * - DR8
      - medium
@@ -127,10 +128,11 @@ or run that now covers it. Where that part does not exist yet, the entry says
        of kickback with the 10.6 fF unit (tests/tcl/sizing_comparator.tcl,
        case kickback_hand). The kickback bench runs both cases in sar_front
        at tt, ss and ff (benches/kickback.sp, with tests in
-       tests/tcl/benches.tcl). What a full-scale decision leaves at the
-       next decision is 0.012 LSB to 0.063 LSB, but the peak at ±0.5 LSB is
-       0.73 LSB, a spike of about 1 ns after the decision, and the row is
-       listed as missed in signoff/pending (doc/comparator.md).
+       tests/tcl/benches.tcl). In the clean-clone CI run of the commit
+       that added these figures, what a full-scale decision leaves at the
+       next decision is 0.007 LSB to 0.052 LSB, but the peak at ±0.5 LSB is
+       0.726 LSB to 0.738 LSB, a spike of about 1 ns after the decision, and
+       the row is listed as missed in signoff/pending (doc/comparator.md).
 
 Second review
 -------------
