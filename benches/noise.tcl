@@ -9,16 +9,19 @@ namespace eval noise {
     variable devices [dict create p onoise_n.xdut.xcmp.xinp.nsg13_hv_nmos \
         n onoise_n.xdut.xcmp.xinn.nsg13_hv_nmos]
 
-    # Sample step of the trnoise sources, and the longest step of the
-    # S-curve. Their density is flat within 3% up to 10 MHz, past the
-    # integration window's first null near 7 MHz, and a window of 140 ns
-    # loses about 1% of its sigma to the step.
-    variable step 10e-9
+    # Noise sources. Samples every 5 ns with lines up to 25 MHz keep the
+    # interpolation's images far from the band, and a window of 140 ns
+    # loses about 3% of its sigma to the lines left out above 25 MHz.
+    variable step 5e-9
+    variable band 25e6
 
-    # S-curve
+    # S-curve, with steps of at most 10 ns. A decision costs 6 s to 10 s of
+    # ngspice here, so we take 12 at each offset where the plan's short form
+    # takes 40, which keeps three corners within CI's time.
     variable offsets {0 3 -2 1 -3 2 -1}
-    variable decisions 40
-    variable dropped 12
+    variable decisions 12
+    variable dropped 2
+    variable longest 10e-9
 
     # The S-curve clocks the comparator faster than a conversion does. Only
     # the integration of about 140 ns sets the noise, and with 200 ns to
@@ -26,14 +29,11 @@ namespace eval noise {
     variable evaluate 200e-9
     variable cycle 300e-9
 
-    # Source check, a transient of the sources alone
-    variable check_points 262144
-    variable check_segment 2048
-    variable check_bands {{2e5 1e6} {1e6 5e6} {5e6 1e7}}
+    # Source check, bands of the sources' own spectrum
+    variable check_bands {{2e5 1e6} {1e6 5e6} {5e6 1e7} {1e7 2.5e7}}
 
-    # .noise grid and the band that the sources reproduce
+    # .noise grid
     variable noise_grid {dec 20 1k 100meg}
-    variable fit_band {1e3 1e7}
 }
 
 # Raw file
@@ -114,68 +114,124 @@ proc noise::column {raw name} {
 
 # Sources
 
-# A device's current noise density S(f) = A + K/f^alpha, fitted over the band
-# with relative weights. Alpha comes from a grid between 0.5 and 1.5, and A
-# and K from linear least squares at each alpha.
-proc noise::fit {frequencies densities low high} {
-    set points {}
+# Densities at ascending frequencies, interpolated on the log-log .noise grid
+# in one pass
+proc noise::densities_at {frequencies densities targets} {
+    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 2} {
+        error "noise: a spectrum needs two points or more, with a density for each frequency"
+    }
+    set previous ""
     foreach frequency $frequencies density $densities {
         foreach {name value} [list frequency $frequency density $density] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "noise: a $name of $value can't be fitted"
+            if {[measure::number $value] eq "" || $value <= 0} {
+                error "noise: a $name of $value can't be interpolated"
             }
         }
-        if {$frequency >= $low && $frequency <= $high} {
-            lappend points $frequency [expr {$density * $density}]
+        if {$previous ne "" && $frequency <= $previous} {
+            error "noise: the spectrum's frequencies do not rise at $frequency Hz"
         }
+        set previous $frequency
     }
-    if {[llength $points] < 8} {
-        error "noise: fewer than four points of the spectrum lie between $low and $high Hz"
+    set low [lindex $frequencies 0]
+    set high [lindex $frequencies end]
+
+    set values {}
+    set index 0
+    set previous ""
+    foreach target $targets {
+        if {[measure::number $target] eq "" || $target < $low || $target > $high} {
+            error "noise: $target Hz lies outside the spectrum, $low to $high Hz"
+        }
+        if {$previous ne "" && $target < $previous} {
+            error "noise: the frequencies asked for do not rise at $target Hz"
+        }
+        set previous $target
+        while {$index < [llength $frequencies] - 2 && [lindex $frequencies [expr {$index + 1}]] < $target} {
+            incr index
+        }
+        set f0 [lindex $frequencies $index]
+        set f1 [lindex $frequencies [expr {$index + 1}]]
+        set d0 [lindex $densities $index]
+        set d1 [lindex $densities [expr {$index + 1}]]
+        set share [expr {log($target / $f0) / log($f1 / $f0)}]
+        lappend values [expr {exp(log($d0) + $share * log($d1 / $d0))}]
     }
-    set best ""
-    for {set index 0} {$index <= 100} {incr index} {
-        set alpha [expr {0.5 + 0.01 * $index}]
-        set s11 0.0; set s12 0.0; set s22 0.0; set r1 0.0; set r2 0.0
-        foreach {frequency power} $points {
-            set basis [expr {pow($frequency, -$alpha)}]
-            set weight [expr {1.0 / ($power * $power)}]
-            set s11 [expr {$s11 + $weight}]
-            set s12 [expr {$s12 + $weight * $basis}]
-            set s22 [expr {$s22 + $weight * $basis * $basis}]
-            set r1 [expr {$r1 + $weight * $power}]
-            set r2 [expr {$r2 + $weight * $power * $basis}]
-        }
-        set determinant [expr {$s11 * $s22 - $s12 * $s12}]
-        if {$determinant <= 0} {
-            continue
-        }
-        set white [expr {($r1 * $s22 - $r2 * $s12) / $determinant}]
-        set flicker [expr {($s11 * $r2 - $s12 * $r1) / $determinant}]
-        if {$white < 0 || $flicker < 0} {
-            continue
-        }
-        set worst 0.0
-        foreach {frequency power} $points {
-            set model [expr {$white + $flicker * pow($frequency, -$alpha)}]
-            set worst [expr {max($worst, abs($model / $power - 1.0))}]
-        }
-        if {$best eq "" || $worst < [dict get $best error]} {
-            set best [dict create white $white flicker $flicker alpha $alpha error $worst]
-        }
-    }
-    if {$best eq ""} {
-        error "noise: no white and 1/f spectrum with positive parts fits between $low and $high Hz"
-    }
-    return $best
+    return $values
 }
 
-# trnoise draws white samples of rms NA every NT, which gives 2·NA²·NT per Hz,
-# and its 1/f part gives 2·NAMP²·NT·(2π·f·NT)^-alpha.
-proc noise::trnoise {fit step} {
-    set alpha [dict get $fit alpha]
-    set amplitude [expr {sqrt([dict get $fit white] / (2.0 * $step))}]
-    set flicker [expr {sqrt([dict get $fit flicker] * pow(2 * acos(-1) * $step, $alpha) / (2.0 * $step))}]
-    return [format "trnoise(%.6g %.6g %.4g %.6g)" $amplitude $step $alpha $flicker]
+# A waveform of count samples every step whose one-sided density follows a
+# .noise spectrum up to band and is zero above. Every bin below band gets
+# its exact amplitude and a phase from rand(), so one record already has
+# the target spectrum and a fixed srand() gives the same waveform on every
+# run. Linear interpolation between the samples rolls the density off as
+# sinc^4, which the amplitudes make up for.
+proc noise::waveform {frequencies densities count step band} {
+    if {![string is integer -strict $count] || $count < 4 || ($count & ($count - 1)) != 0} {
+        error "noise: a waveform needs a power of two of 4 samples or more, not $count"
+    }
+    foreach {name value} [list step $step band $band] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "noise: a waveform's $name must be above zero, not $value"
+        }
+    }
+    set resolution [expr {1.0 / ($count * $step)}]
+    if {$band >= 0.5 / $step || $band < $resolution} {
+        error "noise: a band of $band Hz must lie between $resolution Hz and half the sample rate"
+    }
+
+    set last [expr {int(floor($band / $resolution + 1e-9))}]
+    set bins {}
+    for {set k 1} {$k <= $last} {incr k} {
+        lappend bins [expr {$k * $resolution}]
+    }
+    set pi [expr {acos(-1.0)}]
+    set spectrum [lrepeat $count {0.0 0.0}]
+    set k 0
+    foreach frequency $bins density [densities_at $frequencies $densities $bins] {
+        incr k
+        set argument [expr {$pi * $frequency * $step}]
+        set rolloff [expr {pow(sin($argument) / $argument, 4)}]
+        set amplitude [expr {$density * sqrt($count / (2.0 * $step * $rolloff))}]
+        set phase [expr {2.0 * $pi * rand()}]
+        set real [expr {$amplitude * cos($phase)}]
+        set imaginary [expr {$amplitude * sin($phase)}]
+        lset spectrum $k [list $real $imaginary]
+        lset spectrum [expr {$count - $k}] [list $real [expr {-$imaginary}]]
+    }
+    return [lmap value [math::fourier::inverse_dft $spectrum] {lindex $value 0}]
+}
+
+# A B source that repeats the waveform every count steps. A B source sets
+# no breakpoints, where a PWL source or trnoise would stop the step at
+# every sample.
+proc noise::source {name node samples step} {
+    set lines [list "b$name $node 0 v = pwl(time,"]
+    set index 0
+    foreach value [concat $samples [lindex $samples 0]] {
+        lappend lines [format "+ %.9g, %.6g," [expr {$index * $step}] $value]
+        incr index
+    }
+    lset lines end [string trimright [lindex $lines end] ,]
+    lappend lines "+ )"
+    return $lines
+}
+
+# One-sided periodogram of a whole record that holds one period, so that
+# each bin holds one line of the waveform and no window is needed
+proc noise::periodogram {samples step} {
+    set samples [measure::doubles noise::periodogram samples $samples]
+    set count [llength $samples]
+    if {$count < 4 || ($count & ($count - 1)) != 0} {
+        error "noise: a periodogram needs a power of two of 4 samples or more, not $count"
+    }
+    set spectrum {}
+    set transform [math::fourier::dft $samples]
+    set scale [expr {2.0 * $step / $count}]
+    for {set k 1} {$k < $count / 2} {incr k} {
+        lassign [lindex $transform $k] real imaginary
+        lappend spectrum [list [expr {$k / ($count * $step)}] [expr {$scale * ($real * $real + $imaginary * $imaginary)}]]
+    }
+    return $spectrum
 }
 
 # Integrated input-referred noise of an integration of length time, over
@@ -204,6 +260,28 @@ proc noise::integrate {frequencies densities time low} {
 }
 
 # Decks
+
+# A run of a mismatch sample has SIGNOFF_SEED, and a nominal run has it
+# empty and the seed in the header's options.
+proc noise::seed {variables header} {
+    if {[dict exists $variables SIGNOFF_SEED] && [dict get $variables SIGNOFF_SEED] ne ""} {
+        set seed [dict get $variables SIGNOFF_SEED]
+        if {![string is integer -strict $seed]} {
+            error "noise: the seed $seed is not an integer"
+        }
+        return $seed
+    }
+    if {![file readable $header]} {
+        error "noise: no header at $header"
+    }
+    set channel [open $header r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase {^\.options?\s.*\yseed\s*=\s*(\d+)} $text -> seed]} {
+        error "noise: neither SIGNOFF_SEED nor the header $header gives a seed"
+    }
+    return $seed
+}
 
 proc noise::header {title} {
     global env
@@ -239,11 +317,13 @@ proc noise::static {corner tail} {
     return $lines
 }
 
-proc noise::sources {parameters} {
+proc noise::sources {waveforms} {
     variable nets
-    return [list "vnoisep noisep 0 [dict get $parameters p]" "vnoisen noisen 0 [dict get $parameters n]" \
-        "gnoisep [dict get $nets dp] [dict get $nets tail] noisep 0 1" \
-        "gnoisen [dict get $nets dn] [dict get $nets tail] noisen 0 1"]
+    variable step
+    return [concat [source noisep noisep [dict get $waveforms p] $step] \
+        [source noisen noisen [dict get $waveforms n] $step] \
+        [list "gnoisep [dict get $nets dp] [dict get $nets tail] noisep 0 1" \
+        "gnoisen [dict get $nets dn] [dict get $nets tail] noisen 0 1"]]
 }
 
 proc noise::write_deck {name lines} {
@@ -281,31 +361,27 @@ proc noise::printed {text name} {
 
 # S-curve
 
-# Phases of the S-curve transient. After the hold phase, the dropped
-# conversion tracks the first offset and decides on it for a whole
-# conversion, then each offset is tracked once and decided on 40 times.
+# Phases of the S-curve transient. After the hold phase, each offset is
+# tracked once and decided on 40 times.
 proc noise::phases {sizes} {
     variable offsets
     variable decisions
     variable dropped
     variable cycle
     variable evaluate
-    variable step
     set edge 3e-9
     set settle 200e-9
     set track [table::get $sizes t_track]
     set conversion [expr {1.0 / [table::get $sizes fs]}]
     set vdd [table::get $sizes vdd]
 
-    # Every phase edge sits half a noise step off the trnoise grid. A PWL
-    # corner within rounding of a trnoise breakpoint stopped the transient
-    # with a timestep of 6e-21 s.
-    set start [expr {$conversion - $track + $step / 2.0}]
-    set blocks [list [list [lindex $offsets 0] $dropped $start]]
-    set time [expr {$start + $conversion}]
-    foreach offset $offsets {
-        lappend blocks [list $offset $decisions $time]
-        set time [expr {$time + $track + $settle + $decisions * $cycle}]
+    # The dropped conversion tracks the first offset and decides on it a
+    # few times, as the blocks after it do.
+    set time [expr {$conversion - $track}]
+    set blocks {}
+    foreach offset [concat [lindex $offsets 0] $offsets] count [concat $dropped [lrepeat [llength $offsets] $decisions]] {
+        lappend blocks [list $offset $count $time]
+        set time [expr {$time + $track + $settle + $count * $cycle}]
     }
 
     set sample {0 0}
@@ -385,14 +461,13 @@ proc noise::main {} {
     variable nets
     variable devices
     variable step
+    variable band
+    variable longest
     variable offsets
     variable decisions
     variable dropped
-    variable check_points
-    variable check_segment
     variable check_bands
     variable noise_grid
-    variable fit_band
 
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} {
@@ -419,22 +494,26 @@ proc noise::main {} {
         "noise v(sensep) vtopp $noise_grid 1" "setplot noise1" "write noise_p.raw all" \
         "noise v(sensen) vtopn $noise_grid 1" "setplot noise3" "write noise_n.raw all" .endc]]
     simulate noise_static $lines
-    set sources [dict create]
+
+    # Sources, one record long enough for the S-curve
+    set phases [phases $sizes]
+    set count 4
+    while {$count * $step < [dict get $phases stop]} {
+        set count [expr {$count * 2}]
+    }
+    set lowest [expr {1.0 / ($count * $step)}]
+    expr {srand([seed [array get env SIGNOFF_SEED] $env(SIGNOFF_HEADER)])}
     set model 0.0
     set capacitance [table::get $sizes cmp_cint]
     set swing [table::get $sizes cmp_swing_$corner]
     set integration [expr {$capacitance * $swing / $drain}]
-    set record [dict get [phases $sizes] stop]
     foreach side {p n} {
         set raw [read_raw [file join $env(SIGNOFF_DIR) noise_$side.raw]]
         set frequencies [column $raw frequency]
         set device [column $raw [dict get $devices $side]]
         set output [column $raw onoise_spectrum]
         set input [column $raw inoise_spectrum]
-        set fit [fit $frequencies $device {*}$fit_band]
-        dict set sources $side [trnoise $fit $step]
-        dict set figures fit_error_${side}_pct [expr {100.0 * [dict get $fit error]}]
-        dict set figures flicker_alpha_$side [dict get $fit alpha]
+        dict set waveforms $side [waveform $frequencies $device $count $step $band]
         dict set spectra $side [dict create frequencies $frequencies device $device]
 
         # Input-referred density of this device alone, through the gain of
@@ -443,7 +522,7 @@ proc noise::main {} {
         foreach density $device total $output base $input {
             lappend referred [expr {$density * $base / $total}]
         }
-        set part [integrate $frequencies $referred $integration [expr {1.0 / $record}]]
+        set part [integrate $frequencies $referred $integration $lowest]
         set model [expr {$model + $part * $part}]
     }
     set model [expr {sqrt($model)}]
@@ -452,8 +531,9 @@ proc noise::main {} {
 
     # Sources in place: with drains and tail held, each sense must carry its
     # own source's current and nothing of the other's.
-    set lines [concat [header "noise: sources in the static case"] [static $corner $tail] [sources $sources] \
-        [list .control "set num_threads=1" "save v(noisep) v(noisen) i(vholdp) i(vholdn)" "tran $step [expr {400 * $step}] 0 $step" \
+    set lines [concat [header "noise: sources in the static case"] [static $corner $tail] [sources $waveforms] \
+        [list .control "set num_threads=1" "save v(noisep) v(noisen) i(vholdp) i(vholdn)" \
+        "tran $step [expr {400 * $step}] 0 $step" \
         "linearize v(noisep) v(noisen) i(vholdp) i(vholdn)" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata attach.data v(noisep) v(noisen) i(vholdp) i(vholdn)" .endc]]
@@ -480,49 +560,55 @@ proc noise::main {} {
         }
     }
 
-    # Injected density against .noise, in bands, from a long transient of
-    # the sources alone
-    set lines [concat [header "noise: sources alone"] [list "vnoisep noisep 0 [dict get $sources p]" \
-        "vnoisen noisen 0 [dict get $sources n]" "rnoisep noisep 0 1" "rnoisen noisen 0 1" \
-        .control "set num_threads=1" "tran $step [expr {$check_points * $step}] 0 $step" \
+    # Injected density against .noise, in bands, from a transient of the
+    # sources alone over one whole period, read every half sample
+    set half [expr {$step / 2.0}]
+    set lines [concat [header "noise: sources alone"] [source noisep noisep [dict get $waveforms p] $step] \
+        [source noisen noisen [dict get $waveforms n] $step] [list "rnoisep noisep 0 1" "rnoisen noisen 0 1" \
+        .control "set num_threads=1" "tran $half [expr {$count * $step}] 0 $half" \
         "linearize v(noisep) v(noisen)" "set wr_singlescale" "set wr_vecnames" \
         "wrdata sources.data v(noisep) v(noisen)" .endc]]
     simulate noise_sources $lines
     set alone [measure::read_columns [file join $env(SIGNOFF_DIR) sources.data] {v(noisep) v(noisen)}]
-    set worst 0.0
+    set errors {}
     foreach side {p n} {
-        set spectrum [measure::psd [lrange [dict get $alone v(noise$side)] 0 [expr {$check_points - 1}]] $step $check_segment]
+        set spectrum [periodogram [lrange [dict get $alone v(noise$side)] 0 [expr {2 * $count - 1}]] $half]
         set frequencies [dict get $spectra $side frequencies]
         set device [dict get $spectra $side device]
-        foreach band $check_bands {
-            lassign $band low high
-            set injected [expr {[dict get $transfers $side] * [measure::band_mean $spectrum $low $high]}]
-            set expected {}
+        foreach range $check_bands {
+            lassign $range low high
+            set bins {}
             foreach pair $spectrum {
                 lassign $pair frequency -
                 if {$frequency >= $low && $frequency < $high} {
-                    lappend expected [expr {pow([measure::loglog $frequencies $device $frequency], 2)}]
+                    lappend bins $frequency
                 }
             }
+            set expected [lmap density [densities_at $frequencies $device $bins] {expr {$density * $density}}]
             set expected [expr {[tcl::mathop::+ {*}$expected] / [llength $expected]}]
+            set injected [expr {[dict get $transfers $side] * [measure::band_mean $spectrum $low $high]}]
             set error [expr {100.0 * abs($injected / $expected - 1.0)}]
             dict set figures psd_${side}_[format %.0f [expr {$low / 1e3}]]k_pct $error
-            set worst [expr {max($worst, $error)}]
+            lappend errors $error
         }
     }
-    dict set figures psd_error_pct $worst
+    dict set figures psd_error_pct [measure::greatest $errors]
 
-    # S-curve
-    set phases [phases $sizes]
+    # S-curve. A charge tolerance of 1e-13 C takes a quarter of the Newton
+    # iterations off a decision. With the sources at zero it still put every
+    # decision at 20 uV to 60 uV on the right side, where 1e-12 C put
+    # several at 40 uV and 60 uV on the wrong one. A current tolerance of
+    # 1e-10 A saved as much again but stopped the run at ff with a timestep
+    # too small at the bias node.
     set vdd [table::get $sizes vdd]
     set lines [concat [header "noise: S-curve of the comparator in sar_front"] \
         [circuit [pwl vclock cmpclk [dict get $phases clock]]] \
         [pwl vsample sample [dict get $phases sample]] \
         [inputs $phases $model [table::get $sizes vcm]] \
-        [sources $sources] \
-        [list .control "set num_threads=1" "option reltol=1e-5" \
+        [sources $waveforms] \
+        [list .control "set num_threads=1" "option reltol=1e-5 chgtol=1e-13" \
         "save v(vdd) v(cmpclk) v(outp) v(outn) v([dict get $nets top_p]) v([dict get $nets top_n])" \
-        "tran 1n [dict get $phases stop] 0 $step" \
+        "tran 1n [dict get $phases stop] 0 $longest" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata scurve.data v(vdd) v(cmpclk) v(outp) v(outn) v([dict get $nets top_p]) v([dict get $nets top_n])" .endc]]
     simulate noise_scurve $lines
@@ -554,9 +640,6 @@ proc noise::main {} {
         puts "noise: [dict get $result undecided] decisions were not taken while CMPCLK was high, so no S-curve fit"
     }
 
-    foreach side {p n} {
-        puts "noise: source $side is [dict get $sources $side]"
-    }
     measure::print $figures
 }
 

@@ -84,10 +84,9 @@ or run that now covers it. Where that part does not exist yet, the entry says
        invalid.
      - The smoke decks of the switch and of sar_front start with a hold
        phase, and the conversion smoke deck drops its first conversion.
-       So do the decision and kickback benches, which signoff runs on the
-       sar_front schematic at tt, ss and ff, and the noise bench, which runs
-       by hand so far. Their post scripts count only the conversions after
-       the first. Not built yet: the thd
+       So do the decision, kickback and noise benches, which signoff runs
+       on the sar_front schematic at tt, ss and ff. Their post scripts
+       count only the conversions after the first. Not built yet: the thd
        and power benches.
    * - DR8
      - medium

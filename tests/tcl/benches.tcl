@@ -388,7 +388,7 @@ harness::refuses raw_not_raw {
     noise::read_raw tests/cases/measure_wrdata.data
 } {noise: tests/cases/measure_wrdata.data is not an ASCII raw file}
 
-# Source fit
+# Sources
 
 proc log_grid {low high per_decade} {
     set frequencies {}
@@ -398,78 +398,145 @@ proc log_grid {low high per_decade} {
     return $frequencies
 }
 
-set fit_grid [log_grid 1e3 2e7 20]
+set noise_grid [log_grid 1e3 1e8 20]
+set noise_densities [lmap frequency $noise_grid {expr {sqrt(1e-26 + 3e-20 / $frequency)}}]
 
-proc densities {frequencies white flicker alpha} {
-    lmap frequency $frequencies {expr {sqrt($white + $flicker * pow($frequency, -$alpha))}}
-}
+harness::case densities_at_points {
+    lmap value [noise::densities_at {1e3 1e4 1e5} {4e-9 2e-9 1e-9} {1e3 1e4 1e5}] {format %.6g $value}
+} {4e-09 2e-09 1e-09}
 
-proc fit_close {fit white flicker alpha} {
-    list [near [dict get $fit white] $white 0.03] [near [dict get $fit flicker] $flicker 0.03] \
-        [near [dict get $fit alpha] $alpha 0.03]
-}
+harness::case densities_at_between {
+    set value [noise::densities_at {1e3 1e5} {4e-9 1e-9} {1e4}]
+    near $value 2e-9 1e-9
+} 1
 
-harness::case fit_alpha_one {
-    fit_close [noise::fit $fit_grid [densities $fit_grid 1e-26 3e-20 1.0] 1e3 2e7] 1e-26 3e-20 1.0
-} {1 1 1}
+harness::refuses densities_at_below {
+    noise::densities_at {1e3 1e5} {4e-9 1e-9} {999.0 1e4}
+} {noise: 999.0 Hz lies outside the spectrum, 1e3 to 1e5 Hz}
 
-harness::case fit_alpha_point_eight {
-    fit_close [noise::fit $fit_grid [densities $fit_grid 1e-26 3e-20 0.8] 1e3 2e7] 1e-26 3e-20 0.8
-} {1 1 1}
+harness::refuses densities_at_above {
+    noise::densities_at {1e3 1e5} {4e-9 1e-9} {1e4 1.01e5}
+} {noise: 1.01e5 Hz lies outside the spectrum, 1e3 to 1e5 Hz}
 
-harness::refuses fit_zero {
-    noise::fit {1e3 1e4 1e5 1e6} {1e-12 0.0 1e-13 1e-13} 1e3 1e6
-} {noise: a density of 0.0 can't be fitted}
+harness::refuses densities_at_falling {
+    noise::densities_at {1e3 1e5} {4e-9 1e-9} {2e4 1e4}
+} {noise: the frequencies asked for do not rise at 1e4 Hz}
 
-harness::refuses fit_negative {
-    noise::fit {1e3 1e4 1e5 1e6} {1e-12 1e-12 -1e-13 1e-13} 1e3 1e6
-} {noise: a density of -1e-13 can't be fitted}
+harness::refuses densities_at_grid_falling {
+    noise::densities_at {1e3 1e5 1e4} {4e-9 1e-9 2e-9} {2e4}
+} {noise: the spectrum's frequencies do not rise at 1e4 Hz}
 
-harness::refuses fit_three_in_band {
-    noise::fit {1e3 1e4 1e5 1e6 1e7} {1e-12 1e-12 1e-13 1e-13 1e-13} 1e4 1e6
-} {noise: fewer than four points of the spectrum lie between 1e4 and 1e6 Hz}
+harness::refuses densities_at_zero {
+    noise::densities_at {1e3 1e4 1e5} {4e-9 0.0 1e-9} {2e4}
+} {noise: a density of 0.0 can't be interpolated}
 
-# trnoise sources
+harness::refuses densities_at_garbled {
+    noise::densities_at {1e3 1e4 1e5} {4e-9 2e-O9 1e-9} {2e4}
+} {noise: a density of 2e-O9 can't be interpolated}
 
-proc trnoise_fields {white flicker alpha step} {
-    set text [noise::trnoise [dict create white $white flicker $flicker alpha $alpha] $step]
-    if {![regexp {^trnoise\((\S+) (\S+) (\S+) (\S+)\)$} $text -> amplitude interval exponent flicker_amplitude]} {
-        error "not a trnoise value: $text"
-    }
+harness::refuses densities_at_unequal {
+    noise::densities_at {1e3 1e4 1e5} {4e-9 2e-9} {2e4}
+} {noise: a spectrum needs two points or more, with a density for each frequency}
+
+# Each bin of one record below the band carries the density made up for
+# the interpolation's sinc^4, and nothing lies above it. The log-log
+# interpolation of 20 points a decade bends from W + K/f by less than 0.1%
+# near the corner.
+proc waveform_bins {seed count step band} {
+    global noise_grid noise_densities
+    expr {srand($seed)}
+    set samples [noise::waveform $noise_grid $noise_densities $count $step $band]
     set pi [expr {acos(-1.0)}]
-    list [near $amplitude [expr {sqrt($white / (2.0 * $step))}] 1e-5] [expr {$interval == $step}] \
-        [expr {$exponent == $alpha}] \
-        [near $flicker_amplitude [expr {sqrt($flicker * pow(2.0 * $pi * $step, $alpha) / (2.0 * $step))}] 1e-5]
+    set inside 0
+    set worst 0.0
+    set outside 0.0
+    foreach bin [noise::periodogram $samples $step] {
+        lassign $bin frequency density
+        if {$frequency <= $band} {
+            set argument [expr {$pi * $frequency * $step}]
+            set target [expr {(1e-26 + 3e-20 / $frequency) / pow(sin($argument) / $argument, 4)}]
+            set worst [expr {max($worst, abs($density / $target - 1.0))}]
+            incr inside
+        } else {
+            set outside [expr {max($outside, $density)}]
+        }
+    }
+    list $inside [expr {$worst < 0.003}] [expr {$outside < 1e-40}]
 }
 
-harness::case trnoise_alpha_one {
-    trnoise_fields 1e-26 3e-20 1.0 5e-9
-} {1 1 1 1}
+harness::case waveform_bins_in_band {
+    waveform_bins 1 4096 5e-9 25e6
+} {512 1 1}
 
-harness::case trnoise_alpha_point_eight {
-    trnoise_fields 4e-26 2e-21 0.8 5e-9
-} {1 1 1 1}
+harness::case waveform_same_seed {
+    global noise_grid noise_densities
+    expr {srand(7)}
+    set first [noise::waveform $noise_grid $noise_densities 256 5e-9 25e6]
+    expr {srand(7)}
+    set second [noise::waveform $noise_grid $noise_densities 256 5e-9 25e6]
+    expr {srand(8)}
+    set third [noise::waveform $noise_grid $noise_densities 256 5e-9 25e6]
+    list [expr {$first eq $second}] [expr {$first eq $third}]
+} {1 0}
 
-# A transient of the source alone across 1 ohm, whose spectrum must match
-# W + K/f^a in bands on either side of the corner near 3 MHz. The ngspice
-# here draws new trnoise samples on every run whatever the seed option. The
-# record is long enough that the lower band scatters by about 2.5% from run
-# to run, so the 10% bound sits four of those away.
-harness::case trnoise_spectrum {
+harness::refuses waveform_count {
+    noise::waveform $noise_grid $noise_densities 3000 5e-9 25e6
+} {noise: a waveform needs a power of two of 4 samples or more, not 3000}
+
+harness::refuses waveform_band_nyquist {
+    noise::waveform $noise_grid $noise_densities 4096 5e-9 100e6
+} {noise: a band of 100e6 Hz must lie between * Hz and half the sample rate}
+
+harness::refuses waveform_below_grid {
+    noise::waveform $noise_grid $noise_densities 256 5e-6 5e4
+} {noise: 781.2* Hz lies outside the spectrum, *}
+
+harness::case periodogram_sine {
+    set step 1e-9
+    set count 1024
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [expr {0.5 * sin(2.0 * acos(-1.0) * 16 * $n / $count)}]
+    }
+    set spectrum [noise::periodogram $samples $step]
+    list [llength $spectrum] [format %.6g [lindex $spectrum 15 0]] \
+        [near [lindex $spectrum 15 1] [expr {0.125 * $count * $step}] 1e-9] [expr {[lindex $spectrum 14 1] < 1e-30}]
+} {511 1.5625e+07 1 1}
+
+harness::refuses periodogram_count {
+    noise::periodogram [lrepeat 1000 0.0] 1e-9
+} {noise: a periodogram needs a power of two of 4 samples or more, not 1000}
+
+harness::refuses periodogram_garbled {
+    noise::periodogram {0.0 0.1 0.2 nan} 1e-9
+} {noise::periodogram: samples item 3 is not a number: nan}
+
+harness::case source_lines {
+    set lines [noise::source noisep noisep {0.5 -0.25 0.125 1e-7} 5e-9]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 4] [lindex $lines 5] [lindex $lines end]
+} {7 {bnoisep noisep 0 v = pwl(time,} {+ 0, 0.5,} {+ 1.5e-08, 1e-07,} {+ 2e-08, 0.5} {+ )}}
+
+# A source in ngspice, across 1 ohm and read every half sample as the
+# bench reads it, must give its density in the bench's bands. The upper
+# band sees the half-sample reading as cos^4 where the interpolation gives
+# sinc^4, about 2% apart at 25 MHz.
+harness::case source_spectrum {
+    global noise_grid noise_densities
     set step 5e-9
-    set points 524288
+    set count 4096
+    expr {srand(1)}
+    set samples [noise::waveform $noise_grid $noise_densities $count $step 25e6]
     set folder [harness::temporary_folder]
-    set source [noise::trnoise [dict create white 1e-26 flicker 3e-20 alpha 1.0] $step]
     set channel [open [file join $folder source.sp] w]
-    puts $channel [join [list "trnoise source" "vsource node 0 $source" "rload node 0 1" \
-        ".option seed=1" .control "set num_threads=1" "tran $step [expr {$points * $step}] 0 $step" \
-        linearize "set wr_singlescale" "set wr_vecnames" "wrdata source.data v(node)" .endc .end] \n]
+    puts $channel [join [concat [list "noise source"] [noise::source noisep node $samples $step] \
+        [list "rload node 0 1" .control "set num_threads=1" "tran [expr {$step / 2}] [expr {$count * $step}] 0 [expr {$step / 2}]" \
+        linearize "set wr_singlescale" "set wr_vecnames" "wrdata source.data v(node)" .endc .end]] \n]
     close $channel
     exec -ignorestderr sh -c "cd '$folder' && ngspice -b source.sp >source.log 2>&1"
 
-    set samples [dict get [measure::read_columns [file join $folder source.data] v(node)] v(node)]
-    set spectrum [measure::psd $samples $step 2048]
-    lmap {low high} {2e5 1e6 1e6 5e6} {
+    set read [dict get [measure::read_columns [file join $folder source.data] v(node)] v(node)]
+    set spectrum [noise::periodogram [lrange $read 0 [expr {2 * $count - 1}]] [expr {$step / 2}]]
+    lmap {low high} {2e5 1e6 1e6 5e6 5e6 1e7 1e7 2.5e7} {
         set expected {}
         foreach bin $spectrum {
             set frequency [lindex $bin 0]
@@ -477,9 +544,31 @@ harness::case trnoise_spectrum {
                 lappend expected [expr {1e-26 + 3e-20 / $frequency}]
             }
         }
-        near [measure::band_mean $spectrum $low $high] [expr {[tcl::mathop::+ {*}$expected] / [llength $expected]}] 0.1
+        near [measure::band_mean $spectrum $low $high] [expr {[tcl::mathop::+ {*}$expected] / [llength $expected]}] 0.03
     }
-} {1 1}
+} {1 1 1 1}
+
+# Seed
+
+harness::case seed_of_sample {
+    noise::seed {SIGNOFF_SEED 17} tests/cases/absent_header.spice
+} 17
+
+harness::case seed_of_header {
+    noise::seed {SIGNOFF_SEED {}} [text_file header.spice "* tt\n.lib models.lib mos_tt\n.option seed=3 reltol=1e-4\n.temp 27\n"]
+} 3
+
+harness::refuses seed_garbled {
+    noise::seed {SIGNOFF_SEED 1x} tests/cases/absent_header.spice
+} {noise: the seed 1x is not an integer}
+
+harness::refuses seed_none {
+    noise::seed {} [text_file header.spice "* tt\n.option reltol=1e-4\n"]
+} {noise: neither SIGNOFF_SEED nor the header * gives a seed}
+
+harness::refuses seed_no_header {
+    noise::seed {} tests/cases/absent_header.spice
+} {noise: no header at tests/cases/absent_header.spice}
 
 # Integrated noise
 
@@ -538,14 +627,15 @@ proc rising {points} {
 }
 
 # Blocks of the S-curve as the plain timing places them, 8 us of hold, one
-# dropped conversion of 10 us, then 7 offsets of 2 us track, 200 ns settle
-# and 40 cycles. The S-curve clocks faster than a conversion, so a cycle is
-# noise::cycle rather than t_cycle, and every corner sits half a noise step
-# later, off the trnoise grid.
+# dropped conversion of 2 us track, 200 ns settle and the dropped cycles,
+# then 7 offsets of 2 us track, 200 ns settle and noise::decisions cycles. The S-curve
+# clocks faster than a conversion, so a cycle is noise::cycle rather than
+# t_cycle.
 proc block_starts {} {
-    set starts {8e-6 18e-6}
+    set first [expr {8e-6 + 2e-6 + 200e-9 + $noise::dropped * $noise::cycle}]
+    set starts [list 8e-6 $first]
     for {set index 1} {$index <= 7} {incr index} {
-        lappend starts [expr {18e-6 + $index * (2e-6 + 200e-9 + 40 * $noise::cycle)}]
+        lappend starts [expr {$first + $index * (2e-6 + 200e-9 + $noise::decisions * $noise::cycle)}]
     }
     return $starts
 }
@@ -553,15 +643,15 @@ proc block_starts {} {
 harness::case phases_counts {
     set phases [noise::phases $sizes]
     list [rising [dict get $phases clock]] [rising [dict get $phases sample]] \
-        [near [dict get $phases stop] [expr {[lindex [block_starts] end] + $noise::step / 2}] 1e-12]
-} [list [expr {12 + 7 * 40}] 8 1]
+        [near [dict get $phases stop] [lindex [block_starts] end] 1e-12]
+} [list [expr {$noise::dropped + 7 * $noise::decisions}] 8 1]
 
 harness::case phases_blocks {
     set blocks [dict get [noise::phases $sizes] blocks]
     list [lmap block $blocks {lrange $block 0 1}] [lmap block $blocks start [lrange [block_starts] 0 end-1] {
-        near [lindex $block 2] [expr {$start + $noise::step / 2}] 1e-12
+        near [lindex $block 2] $start 1e-12
     }]
-} {{{0 12} {0 40} {3 40} {-2 40} {1 40} {-3 40} {2 40} {-1 40}} {1 1 1 1 1 1 1 1}}
+} [list [list [list 0 $noise::dropped] {*}[lmap offset {0 3 -2 1 -3 2 -1} {list $offset $noise::decisions}]] {1 1 1 1 1 1 1 1}]
 
 harness::case phases_clock_high {
     set clock [dict get [noise::phases $sizes] clock]
@@ -576,16 +666,6 @@ harness::case phases_times_ascending {
         expr {$times eq [lsort -real $times]}
     }
 } {1 1}
-
-harness::case phases_off_grid {
-    set phases [noise::phases $sizes]
-    set nearest 1.0
-    foreach {time value} [concat [lrange [dict get $phases clock] 2 end] [lrange [dict get $phases sample] 2 end]] {
-        set steps [expr {$time / $noise::step}]
-        set nearest [expr {min($nearest, abs($steps - round($steps)))}]
-    }
-    expr {$nearest >= 0.05}
-} 1
 
 # S-curve decisions
 

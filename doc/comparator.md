@@ -2,7 +2,7 @@
 
 The comparator of sar_front is a two-stage dynamic comparator. While CMPCLK is low, the reset devices hold both integration nodes DP and DN at VDD and the latch outputs at VSS. When CMPCLK rises, the tail mirror's current flows through the input pair, and DP and DN fall at rates that differ by the pair's gm times the differential top plate. Once an integration node has fallen by about a PMOS threshold, the latch input PMOS on that side start to conduct and the latch regenerates. The side whose top plate is higher wins, so a positive differential gives OUTP high. The sizes come from sizing/comparator.tcl and are explained in doc/sizing.md.
 
-Three benches hold the comparator to its rows inside sar_front. They drive sar_front from its pins with every group parked at VCM (EN low), so that the plates hold what the bootstrapped switches sampled. Each opens with a hold phase and drops its first conversion, since the bootstrap capacitor must fill first. signoff runs the decision and kickback benches on the schematic at tt, ss and ff. The noise bench is written but too slow for CI so far, as its section explains.
+Three benches hold the comparator to its rows inside sar_front. They drive sar_front from its pins with every group parked at VCM (EN low), so that the plates hold what the bootstrapped switches sampled. Each opens with a hold phase and drops its first conversion, since the bootstrap capacitor must fill first. signoff runs all three on the schematic at tt, ss and ff.
 
 ## Results on the schematic
 
@@ -41,26 +41,38 @@ The sizes table's Q/(Cu·VREF), 0.072 LSB for one side's full drain swing, assum
 
 The transient models of the kit carry no noise, so the noise bench adds it. It is a signoff command, benches/noise.tcl, that runs at each corner in this order.
 
-1. A static case of sar_front with CMPCLK high, the top plates held at VCM, the integration nodes held half a swing under VDD and the tail held at its own operating point. Each pair device's drain noise then flows whole into the sense of its own drain, and .noise gives its density from 1 kHz to 100 MHz.
-2. Each device's density is fitted as white plus 1/f between 1 kHz and 10 MHz and becomes a trnoise source with a step of 10 ns, placed as a current from that device's drain to the tail. The flicker corner of these thick-oxide devices lies near 2 MHz at the pair's 0.28 uA, inside the integration band, so the 1/f part matters. At tt, 1 MHz, one pair device's drain noise is 0.33 pA per root Hz in .noise, of which the flicker part is 0.17.
-3. The sources are checked. In the static case, with drains and tail held, each drain's sense must carry its own source's current and nothing of the other's. A transient of the sources alone, 262144 steps long, then gives their densities by Welch's method, which must match the .noise contributions in three bands from 0.2 MHz to 10 MHz within 10%. This is our own row trnoise_psd.
-4. The S-curve. After the hold phase and a dropped block at the first offset, each of seven offsets from -3σ to +3σ is sampled once and decided on 40 times, in a shuffled order so that a slow drift does not line up with the offsets. The offsets come from the predicted σ of step 5. The comparator runs a cycle of 300 ns here, 200 ns to decide and 100 ns to reset, since only the integration of about 140 ns sets the noise. A maximum-likelihood probit fit of all 280 decisions against the held differential that each saw gives σ, with the centre fitted too.
-5. The cross-check integrates each device's input-referred .noise density through the integrator's window sinc²(f·T), with T = C·swing/Id, from one over the run's length up. Our own row noise_model holds the S-curve σ within 0.67 to 1.5 of it.
+1. A static case of sar_front with CMPCLK high, the top plates held at VCM, the integration nodes held half a swing under VDD and the tail held at its own operating point. Each pair device's drain noise then flows whole into the sense of its own drain, and .noise gives its density from 1 kHz to 100 MHz. The flicker corner of these thick-oxide devices lies near 2 MHz at the pair's 0.28 uA, inside the integration band, so the 1/f part matters.
+2. Each device's density becomes a noise waveform of our own, a current from that device's drain to the tail. The waveform is a sum of lines every 1/(N·5 ns), from the lowest up to 25 MHz, each with the amplitude that the .noise density asks for and a phase drawn from Tcl's rand() after srand() with the run's seed. Its N samples every 5 ns feed a B source through pwl(time, ...), and the amplitudes make up for the sinc⁴ roll-off of the linear interpolation. N is the smallest power of two that covers the S-curve.
+3. The sources are checked. In the static case, with drains and tail held, each drain's sense must carry its own source's current and nothing of the other's. A transient of the sources alone over one whole period, read every 2.5 ns, then gives their periodogram, which must match the .noise contributions in four bands from 0.2 MHz to 25 MHz within 10%. This is our own row noise_source_psd.
+4. The S-curve. After the hold phase and a dropped conversion at the first offset, each of seven offsets from -3σ to +3σ is sampled once and decided on 12 times, in a shuffled order so that a slow drift does not line up with the offsets. The offsets come from the predicted σ of step 5. The comparator runs a cycle of 300 ns here, 200 ns to decide and 100 ns to reset, since only the integration of about 140 ns sets the noise. A maximum-likelihood probit fit of all 84 decisions against the held differential that each saw gives σ, with the centre fitted too.
+5. The cross-check integrates each device's input-referred .noise density through the integrator's window sinc²(f·T), with T = C·swing/Id, from the lowest line up. Our own row noise_model holds the S-curve σ within 0.67 to 1.5 of it.
 
-The bench is not part of signoff's runs yet, for two reasons. First, its S-curve is too slow. The small differentials need reltol=1e-5, and then each decision in sar_front costs about 270 steps at about 25 ms each. A run at tt of the 280 decisions did not end within signoff's 30 minutes, which for three corners is more than CI has. Second, this ngspice draws new trnoise samples on every run whatever the seed, so no figure of the bench would repeat. The sources have to become seeded waveforms of our own, and the S-curve has to become cheaper, before the bench joins CI. Until then it runs by hand as `signoff sim signoff/sar_front.toml noise_scurve --schematic --corner tt`, and the noise rows stay open in signoff/pending. tests/tcl/benches.tcl checks trnoise's white and 1/f scaling in a transient of its own, and tests/tcl/measure.tcl checks the probit fit on synthetic decisions of known σ.
+The plan asks for trnoise sources, and we use our own waveforms for two reasons. This ngspice draws new trnoise samples on every run whatever the seed, so no figure would repeat. trnoise and PWL sources also set a breakpoint at every sample, which cuts the step after each one, while a B source sets none. Because every line has its exact amplitude, one record already has the target spectrum, and the check of step 3 needs no averaging.
 
-One hand run at tt, `signoff sim signoff/sar_front.toml noise --schematic --corner tt` with the bench under its row's name on the commit that adds it, took 65 minutes while CI shared the machine. Its figures are below, and another run would give other ones.
+A decision costs 6 s to 10 s of ngspice in sar_front, since the small differentials need reltol=1e-5 and the latch and the reset need many short steps. The plan's short form takes 40 decisions at each offset, which would cost 30 to 50 core-minutes a corner, so the bench takes 12 and the short form of the plan stays open in signoff/pending. With 84 decisions spread over ±3 of the predicted σ, the fitted σ scatters by 18% to 20% from seed to seed, as the probit fit's information at these offsets gives. The S-curve deck also loosens ngspice's charge tolerance to 1e-13 C, which saves a quarter of the Newton iterations. A current tolerance of 1e-10 A saved as much again, but stopped the run at ff with a timestep too small at the bias node, so we left it at its default. We ran a copy of the bench with its sources at zero and offsets of 0, ±20, ±40 and ±60 uV, six decisions each, at tt. With that tolerance one decision of 36 at ±20 uV to ±60 uV came out on the wrong side, at -20 uV, and none with ngspice's defaults, while a charge tolerance of 1e-12 C put 4 of 24 at ±40 uV and ±60 uV on the wrong one. The numerical scatter is therefore about 15 uV or less, which adds under 1% to σ in quadrature.
 
-| Figure | tt |
-|---|---|
-| noise.noise_uvrms, S-curve σ | 172.1 |
-| noise.centre_uv | 20.9 |
-| noise.model_uvrms, integrated .noise | 132.3 |
-| noise.model_ratio | 1.30 |
-| noise.psd_error_pct, worst band of both sources | 3.2 |
-| noise.integration_ns, C·swing/Id | 142.2 |
-| noise.pair_current_na, each side | 282.8 |
+tests/tcl/benches.tcl checks the waveform's spectrum bin by bin, its repeat under one seed, and the density of a source in an ngspice transient. tests/tcl/measure.tcl checks the probit fit on synthetic decisions of known σ.
 
-The shares of ones at the seven offsets from -400 uV to +400 uV were 0, 0, 0.4, 0.3, 0.65, 0.975 and 1. σ lies under the 250 uV row but over the plan's budget of 150 uV, since the sizing left out the pair's flicker noise.
+### Results
 
-Two parts of the comparator's noise are left out even then. The kT/C that the reset devices leave on the integration nodes is a sample taken as CMPCLK rises, which a stationary source can't give without steps far below 1 ns, and the sizing estimates it at 22 uV at tt and 36 uV at ss, referred to the input. The latch's own noise is divided by the preamp's gain squared. The S-curve would therefore read a little low, by about 3% at ss if the reset noise adds in quadrature.
+Each figure comes from `signoff sim signoff/sar_front.toml noise --schematic` on the commit that brings the bench into signoff's runs, which ran the three corners side by side.
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| noise.noise_uvrms, S-curve σ | max 250 uV | 140.3 | 185.8 | 122.6 |
+| noise.centre_uv | | -19.8 | -26.2 | 8.5 |
+| noise.model_uvrms, integrated .noise | | 130.6 | 176.7 | 103.0 |
+| noise.model_ratio | 0.67 to 1.5 | 1.07 | 1.05 | 1.19 |
+| noise.psd_error_pct, worst band of both sources | max 10% | 1.87 | 1.87 | 1.87 |
+| noise.integration_ns, C·swing/Id | | 142.2 | 134.0 | 133.9 |
+| noise.pair_current_na, each side | | 282.8 | 282.0 | 296.3 |
+
+The shares of ones at the seven offsets, from -3 to +3 times the predicted σ, were 0, 0, 0.25, 0.67, 0.75, 1 and 1 at tt and ss, and 0, 0, 0.25, 0.67, 0.5, 1 and 1 at ff. One seed draws the same phases at every corner, and the offsets scale with the predicted σ as the sources do, so tt and ss decide alike. A run with 16 decisions at each offset, before we settled on 12, gave 151.9, 205.5 and 122.7 uV, within the scatter that the fit's information predicts.
+
+σ stays under the 250 uV row at every corner. At ss it lies over the plan's budget of about 150 uV, since the sizing's noise equation left out the pair's flicker noise, and that miss stands in signoff/pending.
+
+The psd error comes almost all from the top band. Reading the interpolated waveform every half sample weighs it by cos⁴ where the interpolation gives sinc⁴, about 2% apart at 25 MHz, and the lower bands agree within 0.4%.
+
+The S-curve comes out 1.05 to 1.19 times the integrated .noise. The cross-check takes the pair's gm from the static case, with the drains held at mid-swing, while in the transient the drains fall through the whole swing and the latch adds its own delay to the window. The lines above 25 MHz, which the sources leave out, would take about 3% off the S-curve.
+
+Two parts of the comparator's noise are left out of the S-curve. The kT/C that the reset devices leave on the integration nodes is a sample taken as CMPCLK rises, which a stationary source can't give without steps far below 1 ns, and the sizing estimates it at 22 uV at tt and 36 uV at ss, referred to the input. The latch's own noise is divided by the preamp's gain squared. The S-curve would therefore read a little low, by about 1.5% at ss if the reset noise adds in quadrature.
