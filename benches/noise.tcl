@@ -362,7 +362,7 @@ proc noise::printed {text name} {
 # S-curve
 
 # Phases of the S-curve transient. After the hold phase, each offset is
-# tracked once and decided on 40 times.
+# tracked once and decided on noise::decisions times.
 proc noise::phases {sizes} {
     variable offsets
     variable decisions
@@ -595,9 +595,9 @@ proc noise::main {} {
     dict set figures psd_error_pct [measure::greatest $errors]
 
     # S-curve. A charge tolerance of 1e-13 C takes a quarter of the Newton
-    # iterations off a decision. With the sources at zero it still put every
-    # decision at 20 uV to 60 uV on the right side, where 1e-12 C put
-    # several at 40 uV and 60 uV on the wrong one. A current tolerance of
+    # iterations off a decision. With the sources at zero it put all but one
+    # of 36 decisions at 20 uV to 60 uV on the right side, where 1e-12 C put
+    # 4 of 24 at 40 uV and 60 uV on the wrong one. A current tolerance of
     # 1e-10 A saved as much again but stopped the run at ff with a timestep
     # too small at the bias node.
     set vdd [table::get $sizes vdd]

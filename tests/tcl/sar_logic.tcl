@@ -250,13 +250,15 @@ proc standin_run {vvp {params {}}} {
     set body [lsearch -all -inline -not -regexp $body {^\.end\s*$}]
     set body [regsub -all {sim_args=\["[^"]*"\]} [join $body \n] {sim_args=["sar_logic.vvp"]}]
     # ngspice may wait for ever on a logic thread whose model fails to load,
-    # so vvp loads the model on its own first.
-    if {[file exists $vvp]} {
-        if {[catch {exec vvp -n $vvp </dev/null 2>@1} message]} {
-            error "vvp: [string trim $message]"
-        }
-        file copy $vvp $folder/sar_logic.vvp
+    # even when the file is missing and it has said so, so vvp loads the
+    # model on its own first.
+    if {![file exists $vvp]} {
+        error "vvp: no model file at $vvp"
     }
+    if {[catch {exec vvp -n $vvp </dev/null 2>@1} message]} {
+        error "vvp: [string trim $message]"
+    }
+    file copy $vvp $folder/sar_logic.vvp
     set lines [list "* smoke_sar_front on the stand-in" ".option seed=1" ".temp 27" $body ".param vdd=3.3"]
     foreach {name value} $params {
         lappend lines ".param $name=$value"
@@ -357,7 +359,7 @@ harness::case standin_mute_dropped {
 
 harness::refuses standin_missing_vvp {
     standin_run build/benches/absent.vvp
-} {ngspice: *Unable to open input file*}
+} {vvp: no model file at build/benches/absent.vvp}
 
 harness::refuses standin_garbled_vvp {
     standin_run tests/cases/sar_logic_garbled.vvp
