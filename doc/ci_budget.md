@@ -2,6 +2,8 @@
 
 CI has 60 minutes on a machine of two cores. The tests run one after another on one core, and so does each ngspice run, while signoff runs as many simulations side by side as the machine has cores. We measured each step of `make ci` alone with `/usr/bin/time`, one after another in a clean clone, and each deck with single `signoff sim` runs on the schematics. A clean-clone run of `.ci/run` with an empty HOME, on the commit that added the decision and kickback benches, took 25.5 minutes on a machine of eight cores, of which the tests took 16.5 minutes, signoff's spec check 6 minutes and its faults check 2.6 minutes. Another long simulation shared that machine, and the smoke suite took 13 minutes there against 6.3 minutes measured alone.
 
+With the noise bench in signoff's runs, we ran `.ci/run` in a clean clone with an empty HOME under `taskset -c 0,1`, which gives it two cores of the eight, on the commit that brought the stand-in fix after the noise bench. It took 52 minutes (`make ci took 3119 s`). The tests took 16.5 minutes, signoff's spec check 32 minutes and its faults check 3.7 minutes. That leaves 8 minutes of the hour, so a new bench at three corners needs time found elsewhere first.
+
 ## Build and tests
 
 | Step | Core-minutes |
