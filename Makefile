@@ -3,18 +3,18 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = TCLLIBPATH=$(CURDIR)/fietile magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG = signoff/sar_front.toml
-PACKAGE = fietile/pkgIndex.tcl fietile/fietile.tcl
+PACKAGE = fietile/pkgIndex.tcl $(wildcard fietile/*.tcl)
 
 SIZES = sizing/sar_front.sizes
 TEMPLATED = bootsw comparator
 GENERATED = $(SIZES) $(TEMPLATED:%=netlist/%.spice) netlist/cdac.spice netlist/sar_front.spice
 BUILT = $(GENERATED:%=build/views/%)
 
-.PHONY: sar_front.gds views update models test drc lvs pex ci clean
+.PHONY: sar_front.gds views update models test layout drc lvs pex ci clean
 
 # Layouts
 
-sar_front.gds: build/leaf/done
+sar_front.gds: build/leaf/done build/gds/comparator.gds
 
 build/leaf/done: leaf/draw.tcl $(PACKAGE)
 	rm -rf build/leaf build/gds
@@ -22,6 +22,11 @@ build/leaf/done: leaf/draw.tcl $(PACKAGE)
 	$(MAGIC) leaf/draw.tcl build/leaf build/gds </dev/null >build/leaf.log 2>&1 \
 		|| { grep -a 'draw.tcl:' build/leaf.log; exit 1; }
 	touch $@
+
+build/gds/comparator.gds: blocks/comparator.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
+	mkdir -p build/blocks
+	$(MAGIC) blocks/comparator.tcl build/blocks $@ </dev/null >build/blocks/comparator.log 2>&1 \
+		|| { grep -a 'comparator.tcl:' build/blocks/comparator.log; exit 1; }
 
 # Sizes and schematics
 
@@ -69,12 +74,19 @@ test: build/leaf/done views models
 
 # Sign-off
 
-drc lvs pex: build/leaf/done
+# Own layout check
+
+layout: build/gds/comparator.gds
+	@[ -n "$(PYTHON_EXE)" ] || { echo "make layout: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) checks/layout build/gds/comparator.gds blocks/comparator.tags
+
+drc lvs pex: sar_front.gds
 	signoff run $(CONFIG) --only $@
 
 ci:
 	$(MAKE) sar_front.gds views models
 	$(MAKE) test
+	$(MAKE) layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; echo "signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status

@@ -211,3 +211,367 @@ proc fie::write_gds {name file} {
     }
     return $file
 }
+
+# Rows of fingers
+
+# fie::pair and fie::mirror draw one row of finger leaves with its routing.
+# Fingers abut by mirroring, so that each shares its contact columns with
+# its neighbours and the columns alternate between source and drain along
+# an island of diffusion. Nets run on Metal2 buses, below the row for the
+# columns and above it for the gates, and come up on Metal1 stubs through
+# Via1 contacts drawn in the row itself.
+namespace eval fie {
+    # The tap leaf's tile. The box of a row is a whole number of tiles, so
+    # that a ring or tap column tiles around it.
+    variable tile 0.5
+
+    # Buses are as wide as a Via1 pad and 0.7 um apart, which keeps the
+    # 0.24 um that Metal2 wider than 0.39 um needs along a long run (M2.e).
+    variable row {
+        bus_pitch  0.7
+        bus_offset 0.5
+        pad        0.2
+        cut        0.1
+        stub       0.08
+    }
+}
+
+# Two islands stand apart by the diffusion spacing of 0.21 um (Act.b) plus
+# the 0.15 um that the leaf's diffusion reaches past each column, or by a
+# contact pad and the Metal1 spacing of 0.18 um (M1.b), whichever is wider,
+# since the end columns of two islands may both hold a contact on one bus.
+proc fie::break_gap {} {
+    variable row
+    set pad [dict get $row pad]
+    return [format %.3f [expr {max(2 * 0.15 + 0.21, 2 * $pad + 0.18)}]]
+}
+
+# A leaf counts as drawn when Magic has it loaded or finds its .mag on the
+# cell search path.
+proc fie::require_leaf {command cell what} {
+    if {[cellname list exists $cell] ne "0"} {
+        return
+    }
+    set folders [path search]
+    foreach folder $folders {
+        if {[file exists [file join $folder $cell.mag]]} {
+            return
+        }
+    }
+    fail $command "the $what $cell is not drawn, it is neither loaded nor on Magic's cell path ($folders)"
+}
+
+# Pitch and height of a finger leaf, the height of its column centres and
+# the span of its gate contact, in microns.
+proc fie::finger_geometry {command finger} {
+    require_leaf $command $finger "finger leaf"
+    set previous [lindex [units] 0]
+    units microns
+    load $finger
+    set box [property FIXED_BBOX]
+    set ports {}
+    foreach port {D G S} {
+        box values 0 0 0 0
+        findlabel $port
+        lappend ports $port [box values]
+    }
+    units $previous
+
+    if {[llength $box] != 4} {
+        fail $command "the finger leaf $finger has no abutment box"
+    }
+    foreach {port area} $ports {
+        if {$area eq {0 0 0 0}} {
+            fail $command "the finger leaf $finger has no port $port"
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    lassign [dict get $ports S] - s1 - s2
+    lassign [dict get $ports G] - g2 - g4
+    return [dict create \
+        pitch [expr {$x2 - $x1}] \
+        height [expr {$y2 - $y1}] \
+        middle [expr {($s1 + $s2) / 2.0}] \
+        gate_low $g2 \
+        gate_high $g4]
+}
+
+# Breaks
+
+# Column c of a row lies between fingers c-1 and c. Within an island the
+# columns alternate between source and drain, so every column between
+# fingers of two devices has to be a source, and two such columns an odd
+# number of columns apart need a break between them. Going from the left,
+# each island runs as far as one choice of source columns allows, which
+# gives the fewest breaks. Returns the columns that are broken.
+proc fie::row_breaks {order} {
+    set breaks {}
+    set start 0
+    set count [llength $order]
+    while {$start < $count} {
+        set farthest $start
+        foreach parity {0 1} {
+            set end $start
+            while {$end + 1 < $count} {
+                set column [expr {$end + 1}]
+                if {[lindex $order $end] ne [lindex $order $column] && ($column - $start) % 2 != $parity} {
+                    break
+                }
+                incr end
+            }
+            set farthest [expr {max($farthest, $end)}]
+        }
+        if {$farthest + 1 < $count} {
+            lappend breaks [expr {$farthest + 1}]
+        }
+        set start [expr {$farthest + 1}]
+    }
+    return $breaks
+}
+
+# The breaks of the order read from the right, in columns of the order
+# itself.
+proc fie::row_breaks_reversed {order} {
+    set count [llength $order]
+    set breaks {}
+    foreach column [row_breaks [lreverse $order]] {
+        lappend breaks [expr {$count - $column}]
+    }
+    return [lsort -integer $breaks]
+}
+
+# The breaks with their mirror images added, so that the islands lie
+# symmetric about the row's centre.
+proc fie::symmetric_breaks {order breaks} {
+    set count [llength $order]
+    set all $breaks
+    foreach column $breaks {
+        lappend all [expr {$count - $column}]
+    }
+    return [lsort -integer -unique $all]
+}
+
+# Plan
+
+# Places the fingers of order, with breaks at the given columns and a
+# dummy island at each end, and drains maps each device to its drain net.
+# Returns a dict with the fingers, each a dict of use name, device, x and
+# flip of its origin, gate x, its two columns and which one is the drain,
+# the columns as a dict of x to net, and the width from the first column
+# to the last. Every x of the plan counts from the left dummy's outer
+# column.
+proc fie::row_plan {order breaks dummies pitch drains} {
+    set gap [break_gap]
+
+    # Islands
+    set islands {}
+    lappend islands [list dummy [lrepeat $dummies dummy] 0]
+    set first 0
+    foreach column [concat $breaks [llength $order]] {
+        set devices [lrange $order $first [expr {$column - 1}]]
+        set source $first
+        for {set c [expr {$first + 1}]} {$c < $column} {incr c} {
+            if {[lindex $order [expr {$c - 1}]] ne [lindex $order $c]} {
+                set source $c
+                break
+            }
+        }
+        lappend islands [list active $devices [expr {($source - $first) % 2}]]
+        set first $column
+    }
+    lappend islands [list dummy [lrepeat $dummies dummy] 0]
+
+    # Fingers
+    set fingers {}
+    set columns [dict create]
+    set used [dict create]
+    set x 0.0
+    foreach island $islands {
+        lassign $island kind devices parity
+        set k 0
+        foreach device $devices {
+            set left [expr {$x + $k * $pitch}]
+            set right [expr {$left + $pitch}]
+            set flip [expr {$k % 2 != $parity}]
+            if {$flip} {
+                lassign [list $right $left] source drain
+            } else {
+                lassign [list $left $right] source drain
+            }
+            set index [expr {[dict exists $used $device] ? [dict get $used $device] : 0}]
+            dict set used $device [expr {$index + 1}]
+            if {$kind eq "dummy"} {
+                set source_net R
+                set drain_net R
+            } else {
+                set source_net S
+                set drain_net [dict get $drains $device]
+            }
+            foreach {column net} [list $source $source_net $drain $drain_net] {
+                set key [format %.3f $column]
+                if {[dict exists $columns $key] && [dict get $columns $key] ne $net} {
+                    error "fie::row_plan: column at $key um is both [dict get $columns $key] and $net"
+                }
+                dict set columns $key $net
+            }
+            lappend fingers [dict create name ${device}_$index device $device \
+                x $source flip $flip left $left right $right drain $drain \
+                gate [expr {($left + $right) / 2.0}]]
+            incr k
+        }
+        set x [expr {$x + $k * $pitch + $gap}]
+    }
+    set width [expr {$x - $gap}]
+    return [dict create fingers $fingers columns $columns width $width]
+}
+
+# Distance of each device's centroid from the row's centre, in microns.
+proc fie::centroid_offsets {plan} {
+    set centre [expr {[dict get $plan width] / 2.0}]
+    set sums [dict create]
+    foreach finger [dict get $plan fingers] {
+        set device [dict get $finger device]
+        if {$device ne "dummy"} {
+            dict lappend sums $device [dict get $finger gate]
+        }
+    }
+    set offsets [dict create]
+    dict for {device gates} $sums {
+        set mean [expr {[tcl::mathop::+ {*}$gates] / double([llength $gates])}]
+        dict set offsets $device [expr {abs($mean - $centre)}]
+    }
+    return $offsets
+}
+
+# Drawing
+
+proc fie::paint_rect {layer x1 y1 x2 y2} {
+    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
+    paint $layer
+}
+
+proc fie::contact {x y} {
+    variable row
+    set pad [dict get $row pad]
+    set cut [dict get $row cut]
+    paint_rect metal1 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    paint_rect metal2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    paint_rect m2c [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# Draws a planned row into the cell being edited. In routing, below lists
+# the buses under the row from the row outwards and above the gate buses
+# over it, gates maps each device to its gate net, a device in diodes has
+# its gates tied to its drain columns, and ports are made in the order of
+# ports.
+proc fie::row_draw {finger geometry plan routing} {
+    variable tile
+    variable row
+    dict with routing {}
+    set pad [dict get $row pad]
+    set stub [dict get $row stub]
+    set height [dict get $geometry height]
+    set middle [dict get $geometry middle]
+    set gate_low [dict get $geometry gate_low]
+    set gate_high [dict get $geometry gate_high]
+    set gate_centre [expr {($gate_low + $gate_high) / 2.0}]
+
+    # Bus heights
+    set step [dict get $row bus_pitch]
+    set offset [dict get $row bus_offset]
+    set level [dict create]
+    set k 0
+    foreach net $below {
+        dict set level $net [expr {-$offset - $k * $step}]
+        incr k
+    }
+    set k 0
+    foreach net $above {
+        dict set level $net [expr {$height + $offset + $k * $step}]
+        incr k
+    }
+
+    # Box
+    # The row sits in the middle of a box of whole tiles that holds every
+    # pad and bus.
+    set content [expr {[dict get $plan width] + 2 * $pad}]
+    set box_width [expr {ceil($content / $tile - 1e-9) * $tile}]
+    set shift [expr {round(($box_width - $content) / 2 / 0.005) * 0.005 + $pad}]
+    set bottom [expr {floor(([dict get $level [lindex $below end]] - $pad) / $tile + 1e-9) * $tile}]
+    set top [expr {ceil(([dict get $level [lindex $above end]] + $pad) / $tile - 1e-9) * $tile}]
+
+    # Fingers
+    foreach item [dict get $plan fingers] {
+        set x [format %.3f [expr {[dict get $item x] + $shift}]]
+        box values 0 0 0 0
+        if {[dict get $item flip]} {
+            getcell $finger child 0 0 parent ${x}um 0um h
+        } else {
+            getcell $finger child 0 0 parent ${x}um 0um
+        }
+        identify [dict get $item name]
+    }
+
+    # Source and drain columns
+    dict for {column net} [dict get $plan columns] {
+        set x [expr {$column + $shift}]
+        set y [dict get $level $net]
+        paint_rect metal1 [expr {$x - $stub}] $y [expr {$x + $stub}] $middle
+        contact $x $y
+    }
+
+    # Gates, dummy ties and diodes
+    foreach item [dict get $plan fingers] {
+        set device [dict get $item device]
+        set x [expr {[dict get $item gate] + $shift}]
+        if {$device eq "dummy"} {
+            set ties [list [dict get $item left] [dict get $item right]]
+        } elseif {$device in $diodes} {
+            set ties [list [dict get $item drain]]
+        } else {
+            set ties {}
+        }
+        foreach column $ties {
+            set column [expr {$column + $shift}]
+            paint_rect metal1 [expr {$column - $stub}] $middle [expr {$column + $stub}] $gate_high
+            paint_rect metal1 [expr {min($column, $x) - $stub}] $gate_low [expr {max($column, $x) + $stub}] $gate_high
+        }
+        if {$device ne "dummy"} {
+            set y [dict get $level [dict get $gates $device]]
+            paint_rect metal1 [expr {$x - $stub}] $gate_centre [expr {$x + $stub}] $y
+            contact $x $y
+        }
+    }
+
+    # Buses and ports
+    set left [expr {$shift - $pad}]
+    set right [expr {$shift + [dict get $plan width] + $pad}]
+    dict for {net y} $level {
+        paint_rect metal2 $left [expr {$y - $pad}] $right [expr {$y + $pad}]
+    }
+    set index 0
+    foreach net $ports {
+        set y [dict get $level $net]
+        box {*}[lmap value [list $left [expr {$y - $pad}] [expr {$left + 2 * $pad}] [expr {$y + $pad}]] {format %.3fum $value}]
+        label $net c metal2
+        select area label
+        port make [incr index]
+        select clear
+    }
+
+    # NWell of a PMOS row
+    # The well covers the whole box and reaches 0.62 um past it, as the
+    # leaf's well does past its own, so that the NWell of an ntap ring one
+    # tile clear of the box merges with it and ties the body.
+    if {$well} {
+        paint_rect nwell -0.62 [expr {$bottom - 0.62}] [expr {$box_width + 0.62}] [expr {$top + 0.62}]
+    }
+    property FIXED_BBOX [lmap value [list 0 $bottom $box_width $top] {format %.3f $value}]
+}
+
+# Commands
+
+foreach command {pair mirror ring} {
+    source [file join [file dirname [info script]] $command.tcl]
+}
+unset command

@@ -1,0 +1,571 @@
+package require fietile
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root leaf draw.tcl]
+source [file join $root sizing table.tcl]
+
+namespace eval comparator {
+    variable generator blocks/comparator.tcl
+    variable tile 0.5
+
+    # Routing grid
+    # Metal2 runs vertically and Metal3 horizontally. Two Metal2 verticals
+    # of different nets keep a via pad and the Metal2 spacing apart, and
+    # so do the Metal3 tracks.
+    variable track_pitch 0.65
+    variable wire_width 0.2
+
+    # Finger slots
+    # Each slot holds an NMOS finger below the channel, a PMOS finger above
+    # it, or both when their columns carry the same nets or the tracks are
+    # ordered so that their verticals miss each other. Slot 0 sits on the
+    # axis. The others are given for the left of the axis, the P side, and
+    # drawn again mirrored on the right with P and N swapped. A device is
+    # {left gate right}, and a column on VSS or VDD is tied by Metal1 to its
+    # tap strip.
+    variable slot_pitch 2.0
+    variable slots {
+        0 {clockbn {CLKB CLK VSS}  clockbp {CLKB CLK VDD}}
+        1 {latchnp {VSS LN LP}     latchpp {XP LN LP}}
+        2 {latchrp {LP CLKB VSS}   latchinp {VDD DP XP}}
+        3 {dummyp {LP CLK LP}      resetp {DP CLK VDD}}
+        4 {pullp {VSS LP DP}       {}}
+        5 {buffern1 {VSS LP BP}    bufferp1 {VDD LP BP}}
+        6 {buffern2 {VSS BP OUTP}  bufferp2 {VDD BP OUTP}}
+    }
+
+    # Channel tracks from the NMOS row up
+    # A PMOS vertical comes down to its track past the NMOS verticals that
+    # end below it, which fixes the order of LP, LN and CLKB under DP and DN.
+    variable tracks {
+        CLKB 0
+        LP 1
+        LN 2
+        CLK 3
+        BP 4
+        BN 5
+        OUTP 6
+        OUTN 7
+        XP 8
+        XN 8
+        DP 9
+        DN 10
+    }
+
+    variable verticals {}
+    variable pins {}
+    variable vias {}
+}
+
+proc comparator::um {value} {
+    return [format %.3f $value]um
+}
+
+proc comparator::paint_box {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc comparator::snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Wires and vias
+
+proc comparator::wire {layer x1 y1 x2 y2} {
+    variable wire_width
+    set half [expr {$wire_width / 2}]
+    if {$x1 != $x2 && $y1 != $y2} {
+        error "comparator::wire: $layer from $x1 $y1 to $x2 $y2 is neither horizontal nor vertical"
+    }
+    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Where two routes meet on one point, the via is placed once.
+proc comparator::stack {x y from to} {
+    variable vias
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+    set lower [lsearch $metals $from]
+    set upper [lsearch $metals $to]
+    if {$lower < 0 || $upper <= $lower} {
+        error "comparator::stack: no stack from $from to $to"
+    }
+    for {set level $lower} {$level < $upper} {incr level} {
+        set via via_m[expr {$level + 1}]m[expr {$level + 2}]
+        set key [list $via [snap $x] [snap $y]]
+        if {![dict exists $vias $key]} {
+            leaf::place $via $x $y
+            dict set vias $key 1
+        }
+    }
+}
+
+# A Metal2 vertical of one net with a via pad at each end, checked against
+# every vertical drawn before.
+proc comparator::vertical {net x y1 y2} {
+    variable verticals
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    set shapes [list \
+        [list [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high] \
+        [list [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$low + 0.2}]] \
+        [list [expr {$x - 0.2}] [expr {$high - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]]]
+    foreach other $verticals {
+        lassign $other other_net other_x other_low other_high other_shapes
+        if {$other_net eq $net} {
+            continue
+        }
+        foreach shape $shapes {
+            foreach other_shape $other_shapes {
+                if {[apart $shape $other_shape] < 0.21 - 1e-6} {
+                    error "comparator::vertical: $net at x = $x from $low to $high runs into $other_net at x = $other_x from $other_low to $other_high"
+                }
+            }
+        }
+    }
+    lappend verticals [list $net $x $low $high $shapes]
+    wire metal2 $x $low $x $high
+}
+
+# The larger of the two gaps between rectangles, negative where they overlap
+proc comparator::apart {first second} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    set across [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set up [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    return [expr {max($across, $up)}]
+}
+
+# A pin is a point on Metal2 that reaches its net's track.
+proc comparator::pin {net x y} {
+    variable pins
+    dict lappend pins $net [list $x $y]
+}
+
+# Fingers
+
+# The finger's leaf is placed with its box centred on x. A PMOS is flipped
+# so that its gate faces the channel above the NMOS row.
+proc comparator::finger {leaf device nets x y} {
+    set left [expr {$x - 0.49}]
+    if {$device eq "hvp"} {
+        place_oriented $leaf $left [expr {$y + 2.0}] v
+        set column_y [expr {$y + 1.13}]
+        set gate_y [expr {$y + 0.365}]
+        set rail [expr {$y + 2.5}]
+        set supply VDD
+    } else {
+        place_oriented $leaf $left $y ""
+        set column_y [expr {$y + 0.87}]
+        set gate_y [expr {$y + 1.635}]
+        set rail [expr {$y - 0.5}]
+        set supply VSS
+    }
+    lassign $nets left_net gate_net right_net
+
+    # Columns
+    # Each column's via sits 0.1 um outside the contact column, so that its
+    # Metal2 vertical clears the gate's via pad.
+    foreach net [list $left_net $right_net] side {-1 1} {
+        set column [expr {$x + $side * 0.49}]
+        if {$net eq $supply} {
+            paint_box metal1 [expr {$column - 0.08}] $column_y [expr {$column + 0.08}] $rail
+        } else {
+            set pin_x [expr {$x + $side * 0.59}]
+            stack $pin_x $column_y metal1 metal2
+            pin $net $pin_x $column_y
+        }
+    }
+
+    # Gate
+    stack $x $gate_y metal1 metal2
+    pin $gate_net $x $gate_y
+}
+
+proc comparator::place_oriented {cell x y orientation} {
+    box values 0 0 0 0
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell child 0 0 parent $x $y $orientation
+    }
+}
+
+# A row of tap tiles from x1 to x2, bottom at y
+proc comparator::tap_row {strip x1 x2 y} {
+    variable tile
+    set count [expr {round(($x2 - $x1) / $tile)}]
+    for {set i 0} {$i < $count} {incr i} {
+        leaf::place $strip [format %.3f [expr {$x1 + $i * $tile}]] $y
+    }
+}
+
+# Channel
+
+# Each pin's vertical runs to its net's track, and each net's track runs
+# between its outermost pins.
+proc comparator::route_channel {base} {
+    variable pins
+    variable tracks
+    variable track_pitch
+    dict for {net points} $pins {
+        if {![dict exists $tracks $net]} {
+            error "comparator::route_channel: the net $net has no track"
+        }
+        set y [expr {$base + [dict get $tracks $net] * $track_pitch}]
+        set xs {}
+        foreach point $points {
+            lassign $point x pin_y
+            vertical $net $x $pin_y $y
+            stack $x $y metal2 metal3
+            lappend xs $x
+        }
+        set xs [lsort -real $xs]
+        if {[lindex $xs 0] != [lindex $xs end]} {
+            wire metal3 [lindex $xs 0] $y [lindex $xs end] $y
+        }
+    }
+}
+
+proc comparator::track_y {base net} {
+    variable tracks
+    variable track_pitch
+    return [expr {$base + [dict get $tracks $net] * $track_pitch}]
+}
+
+# Mirror of a net name about the axis
+proc comparator::other_side {net} {
+    return [string map {LP LN LN LP DP DN DN DP XP XN XN XP BP BN BN BP OUTP OUTN OUTN OUTP} $net]
+}
+
+# Rows
+
+proc comparator::rows {nleaf pleaf} {
+    variable slots
+    variable slot_pitch
+    variable tracks
+    variable track_pitch
+    variable tile
+
+    set count [expr {[dict size $slots] - 1}]
+    set half [expr {($count + 1) * $slot_pitch}]
+    set nrow 0.0
+    set base [expr {$nrow + 2.5}]
+    set top_track [expr {$base + [tcl::mathfunc::max {*}[dict values $tracks]] * $track_pitch}]
+    set prow [expr {ceil(($top_track + 0.5) / $tile) * $tile}]
+
+    dict for {slot devices} $slots {
+        lassign $devices nname nnets pname pnets
+        foreach side [expr {$slot == 0 ? {1} : {-1 1}}] {
+            set x [expr {$side * $slot * $slot_pitch}]
+            if {$nname ne ""} {
+                set nets $nnets
+                if {$side > 0 && $slot > 0} {
+                    set nets [lreverse [lmap net $nets {other_side $net}]]
+                }
+                finger $nleaf hvn $nets $x $nrow
+            }
+            if {$pname ne ""} {
+                set nets $pnets
+                if {$side > 0 && $slot > 0} {
+                    set nets [lreverse [lmap net $nets {other_side $net}]]
+                }
+                finger $pleaf hvp $nets $x $prow
+            }
+        }
+    }
+
+    # Tap strips and the PMOS row's NWell
+    set x1 [expr {-$half}]
+    set x2 $half
+    tap_row ptap_strip $x1 $x2 [expr {$nrow - 1.0}]
+    tap_row ntap_strip $x1 $x2 [expr {$prow + 2.5}]
+    paint_box nwell [expr {$x1 - 0.62}] [expr {$prow - 0.62}] [expr {$x2 + 0.62}] [expr {$prow + 3.62}]
+    return [list $base $prow $half]
+}
+
+# Lower region
+
+# Label box of a port in a cell, in microns. Reading another cell loads it,
+# so the block is loaded again after.
+proc comparator::port_box {cell port} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $port
+    set area [box values]
+    load comparator
+    if {$area eq {0 0 0 0}} {
+        error "comparator: the cell $cell has no port $port"
+    }
+    return $area
+}
+
+proc comparator::fixed_box {cell} {
+    load $cell
+    set area [property FIXED_BBOX]
+    load comparator
+    if {[llength $area] != 4} {
+        error "comparator: the cell $cell has no abutment box"
+    }
+    return $area
+}
+
+# Places a ringed cell with its inner cell centred on x and the ring's top
+# at y. Returns the inner cell's origin.
+proc comparator::place_ringed {cell x top} {
+    lassign [fixed_box $cell] x1 y1 x2 y2
+    lassign [fixed_box ${cell}_ring] - - - ring_top
+    set origin_x [snap [expr {$x - ($x1 + $x2) / 2}]]
+    set origin_y [snap [expr {$top - $ring_top}]]
+    leaf::place ${cell}_ring $origin_x $origin_y
+    return [list $origin_x $origin_y]
+}
+
+# The y of a row cell's bus in the block, from its port label
+proc comparator::bus_y {cell port origin} {
+    lassign [port_box $cell $port] - y1 - y2
+    return [expr {[lindex $origin 1] + ($y1 + $y2) / 2}]
+}
+
+# A route of Metal3 runs and Metal2 verticals through the given points,
+# with a via at each corner.
+proc comparator::route {net args} {
+    set points $args
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+        if {$y1 == $y2} {
+            wire metal3 $x1 $y1 $x2 $y2
+        } elseif {$x1 == $x2} {
+            vertical $net $x1 $y1 $y2
+        } else {
+            error "comparator::route: $net from $x1 $y1 to $x2 $y2 is neither horizontal nor vertical"
+        }
+        if {$i > 0} {
+            stack $x1 $y1 metal2 metal3
+        }
+    }
+}
+
+proc comparator::port_label {name layer x y index} {
+    paint_box $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box [um [expr {$x - 0.08}]] [um [expr {$y - 0.08}]] [um [expr {$x + 0.08}]] [um [expr {$y + 0.08}]]
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Cells
+
+proc comparator::cells {output sizes} {
+    set nleaf [fie::finger_name hvn [dict get $sizes cmp_nfinger_w] [dict get $sizes cmp_nfinger_l]]
+    set pleaf [fie::finger_name hvp [dict get $sizes cmp_pfinger_w] [dict get $sizes cmp_pfinger_l]]
+    set ratio [dict get $sizes cmp_tail_ratio]
+    set side [dict get $sizes cmp_cint_side]
+    if {$ratio != round($ratio) || $ratio < 1} {
+        error "comparator: cmp_tail_ratio = $ratio is not a whole number of at least 1"
+    }
+    if {[dict get $sizes cmp_pair_fingers] != 1} {
+        error "comparator: the layout draws a pair of one finger each, the sizes table asks for [dict get $sizes cmp_pair_fingers]"
+    }
+    foreach leaf [list $nleaf $pleaf ptap_strip ntap_strip] {
+        load $leaf
+    }
+
+    # The rows and the clock switch place their vias for the 1.0/0.6 um
+    # finger leaves, whose columns and gate pad they read as fixed numbers.
+    foreach leaf [list $nleaf $pleaf] {
+        set geometry [fie::finger_geometry comparator $leaf]
+        if {[dict get $geometry pitch] != 0.98 || [dict get $geometry height] != 2.0 || [dict get $geometry middle] != 0.87} {
+            error "comparator: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for $leaf"
+        }
+    }
+
+    # Pair, tail mirror and clock switch, each in its own ring
+    fie::pair cmp_pair -dev hvn -w [dict get $sizes cmp_pair_w] -l [dict get $sizes cmp_nfinger_l] \
+        -nf 1 -style ABAB -dummies 1 -dir $output
+    fie::ring cmp_pair -type ptap -width 1 -net VSS -dir $output
+    fie::mirror cmp_mirror -dev hvn -w [dict get $sizes cmp_nfinger_w] -l [dict get $sizes cmp_nfinger_l] \
+        -ratio [list 1 [expr {int(round($ratio))}]] -style centroid -dir $output
+    fie::ring cmp_mirror -type ptap -width 1 -net VSS -dir $output
+
+    fie::new_cell cmp_clock
+    leaf::place $nleaf 0 0
+    leaf::abutment_box 0 0 0.98 2.0
+    fie::save_cell comparator cmp_clock $output blocks/comparator.tcl
+    fie::ring cmp_clock -type ptap -width 1 -net VSS -dir $output
+
+    leaf::cmim cmp_cint -w $side -l $side -dir $output
+    return [list $nleaf $pleaf]
+}
+
+# Rings, capacitors and their routes below the NMOS row. The pair, the
+# clock switch and the tail mirror stand on the axis, one ring under the
+# other, and the integration capacitors stand below them, one on each
+# side. Returns the pins that reach the channel from below.
+proc comparator::lower {strip_bottom} {
+    variable slot_pitch
+    variable tile
+
+    # Rings on the axis
+    set gap 1.0
+    set pair [place_ringed cmp_pair 0 [expr {$strip_bottom - $gap}]]
+    lassign [fixed_box cmp_pair_ring] - pair_low - pair_high
+    set pair_bottom [expr {[lindex $pair 1] + $pair_low}]
+    set clock [place_ringed cmp_clock 0 [expr {$pair_bottom - $gap}]]
+    lassign [fixed_box cmp_clock_ring] - clock_low
+    set clock_bottom [expr {[lindex $clock 1] + $clock_low}]
+    set mirror [place_ringed cmp_mirror 0 [expr {$clock_bottom - $gap}]]
+    lassign [fixed_box cmp_mirror_ring] mirror_left mirror_low mirror_right
+    set mirror_bottom [expr {[lindex $mirror 1] + $mirror_low}]
+    set mirror_half [expr {($mirror_right - $mirror_left) / 2}]
+
+    # Substrate ties joined on Metal1 along the axis
+    paint_box metal1 -0.5 [expr {[lindex $pair 1] + $pair_high}] 0.5 $strip_bottom
+    paint_box metal1 -0.5 [expr {[lindex $clock 1] + [lindex [fixed_box cmp_clock_ring] 3]}] 0.5 $pair_bottom
+    paint_box metal1 -0.5 [expr {[lindex $mirror 1] + [lindex [fixed_box cmp_mirror_ring] 3]}] 0.5 $clock_bottom
+
+    # Pair
+    # Each bus leaves on Metal3 from near its end, DA and R to the left, DB
+    # and S to the right.
+    lassign [fixed_box cmp_pair] x1 - x2
+    set pair_exit [expr {($x2 - $x1) / 2 - ([lindex [port_box cmp_pair DA] 0] - $x1) - 0.2}]
+    lassign [fixed_box cmp_pair_ring] ring_left - ring_right
+    set pair_ring [expr {[lindex $pair 0] + $ring_left + $tile / 2}]
+    foreach port {DA DB S R GA GB} {
+        set y($port) [bus_y cmp_pair $port $pair]
+    }
+    stack [expr {-$pair_exit}] $y(R) metal2 metal3
+    wire metal3 [expr {-$pair_exit}] $y(R) $pair_ring $y(R)
+    stack $pair_ring $y(R) metal1 metal3
+
+    # Clock switch, S to TAILM on the left, D to TAIL on the right
+    set column_y [expr {[lindex $clock 1] + 0.87}]
+    set gate_y [expr {[lindex $clock 1] + 1.635}]
+    set centre [expr {[lindex $clock 0] + 0.49}]
+    foreach x [list [expr {$centre - 0.59}] [expr {$centre + 0.59}]] {
+        stack $x $column_y metal1 metal3
+    }
+    stack $centre $gate_y metal1 metal3
+
+    # TAIL from the pair's S bus down the right of the pair's ring
+    set tail_x [expr {[lindex $pair 0] + $ring_right + 0.75}]
+    stack $pair_exit $y(S) metal2 metal3
+    route TAIL $pair_exit $y(S) $tail_x $y(S) $tail_x $column_y [expr {$centre + 0.59}] $column_y
+
+    # TAILM down the left of the mirror's ring to its D1 bus
+    lassign [fixed_box cmp_mirror] mx1 - mx2
+    set mirror_exit [expr {($mx2 - $mx1) / 2 - ([lindex [port_box cmp_mirror D1] 0] - $mx1) - 0.2}]
+    set tailm_x [expr {-$mirror_half + 0.25}]
+    set d1 [bus_y cmp_mirror D1 $mirror]
+    route TAILM [expr {$centre - 0.59}] $column_y $tailm_x $column_y $tailm_x $d1 [expr {-$mirror_exit}] $d1
+    stack [expr {-$mirror_exit}] $d1 metal2 metal3
+
+    # Mirror's S and R buses to its ring on the right
+    set mirror_ring [expr {$mirror_half - 0.25}]
+    foreach port {S R} {
+        set bus [bus_y cmp_mirror $port $mirror]
+        stack $mirror_exit $bus metal2 metal3
+        wire metal3 $mirror_exit $bus $mirror_ring $bus
+        stack $mirror_ring $bus metal1 metal3
+    }
+
+    # CLK comes up to the dummies' gate column on the left
+    set clock_rise [expr {-3 * $slot_pitch}]
+    route CLK $centre $gate_y $clock_rise $gate_y
+    stack $clock_rise $gate_y metal2 metal3
+    set pins [list CLK $clock_rise $gate_y]
+
+    # Integration capacitors
+    # The top plate comes to its stack on TopMetal1, 2 um off the bottom
+    # plate, and the bottom plate goes down to VSS on a Metal5 strip the
+    # same way, as in the via check cell. Each riser runs up beside the
+    # rings into its pull-down's drain column, and steps across on Metal3
+    # under the NMOS row when the mirror is wider than that column.
+    lassign [fixed_box cmp_cint] cx1 cy1 cx2 cy2
+    set half [expr {($cx2 - $cx1) / 2}]
+    set pull [expr {4 * $slot_pitch - 0.59}]
+    set rise [expr {max($pull, $mirror_half + 0.3, $half + 0.3)}]
+    set stack_y [expr {$mirror_bottom - $gap}]
+    set centre_y [expr {$stack_y - 2.0 - $half}]
+    set plate_y [expr {$centre_y - $half - 2.0}]
+    set step_y [expr {$strip_bottom - 0.5}]
+    foreach side {-1 1} net {DP DN} bus {DA DB} {
+        set x [expr {$side * $rise}]
+        leaf::place cmp_cint $x $centre_y
+        paint_box metal6 [expr {$x - 0.82}] $centre_y [expr {$x + 0.82}] $stack_y
+        stack $x $stack_y metal2 metal6
+        paint_box metal5 [expr {$x - 0.2}] $centre_y [expr {$x + 0.2}] $plate_y
+        stack $x $plate_y metal1 metal5
+        set pin_x [expr {$side * $pull}]
+        set exit [expr {$side * $pair_exit}]
+        stack $exit $y($bus) metal2 metal3
+        route $net $exit $y($bus) $x $y($bus) $x $stack_y
+        if {$pin_x == $x} {
+            lappend pins $net $x $stack_y
+        } else {
+            route $net $x $y($bus) $x $step_y $pin_x $step_y
+            stack $pin_x $step_y metal2 metal3
+            lappend pins $net $pin_x $step_y
+        }
+    }
+    paint_box metal1 [expr {-$rise - 0.2}] [expr {$plate_y - 0.2}] [expr {$rise + 0.2}] [expr {$plate_y + 0.2}]
+    paint_box metal1 -0.5 $plate_y 0.5 $mirror_bottom
+
+    # Ports of the lower region
+    port_label INP metal2 [expr {-$pair_exit + 0.5}] $y(GA) 1
+    port_label INN metal2 [expr {$pair_exit - 0.5}] $y(GB) 2
+    port_label IBIAS metal2 [expr {-$mirror_exit + 0.5}] [bus_y cmp_mirror G $mirror] 6
+    return $pins
+}
+
+# The outermost pin of a net in the channel
+proc comparator::channel_end {net end} {
+    variable pins
+    set xs [lmap point [dict get $pins $net] {lindex $point 0}]
+    return [tcl::mathfunc::$end {*}$xs]
+}
+
+proc comparator::build {output gds {table ""}} {
+    variable generator
+    variable tile
+    variable verticals {}
+    variable pins {}
+    variable vias {}
+    if {$table eq ""} {
+        set table [file join $::root sizing sar_front.sizes]
+    }
+    file mkdir $output [file dirname $gds]
+    addpath [file join $::root build leaf]
+    set sizes [table::read $table]
+    lassign [cells $output $sizes] nleaf pleaf
+
+    fie::new_cell comparator
+    lassign [rows $nleaf $pleaf] base prow half
+    foreach {net x y} [lower -1.0] {
+        pin $net $x $y
+    }
+    route_channel $base
+
+    # Ports of the rows
+    set edge [expr {-$half + $tile / 2}]
+    port_label CLK metal3 [channel_end CLK min] [track_y $base CLK] 3
+    port_label OUTP metal3 [channel_end OUTP min] [track_y $base OUTP] 4
+    port_label OUTN metal3 [channel_end OUTN max] [track_y $base OUTN] 5
+    port_label VDD metal1 $edge [expr {$prow + 2.5 + $tile / 2}] 7
+    port_label VSS metal1 $edge [expr {-1.0 + $tile / 2}] 8
+
+    fie::save_cell comparator comparator $output $generator
+    fie::write_gds comparator $gds
+}
+
+if {[info exists argv] && [file tail [lindex $argv end-2]] eq "comparator.tcl"} {
+    set status [catch {comparator::build [lindex $argv end-1] [lindex $argv end]} message]
+    if {$status} {
+        puts "comparator.tcl: $message"
+        exit 1
+    }
+    quit -noprompt
+}

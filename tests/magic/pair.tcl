@@ -1,0 +1,196 @@
+source [file join [file dirname [info script]] .. harness.tcl]
+
+package require fietile
+addpath build/leaf
+
+source [file join [file dirname [info script]] .. rows.tcl]
+
+proc pair {name args} {
+    global folder
+    read_mag [fie::pair $name -dev hvn -w 2.0 -l 0.5 {*}$args -dir $folder]
+}
+
+# Styles
+
+foreach {case options expected} {
+    abba_2  {-nf 2 -style ABBA} {A B B A}
+    abba_4  {-nf 4 -style ABBA} {A B B A A B B A}
+    abab_1  {-nf 1 -style ABAB} {A B}
+    abab_2  {-nf 2 -style ABAB} {A B A B}
+    abab_3  {-nf 3 -style ABAB} {A B A B A B}
+    aabb_2  {-nf 2 -style AABB} {A A B B}
+    aabb_4  {-nf 4 -style AABB} {A A B B A A B B}
+} {
+    if {[catch {pair $case {*}$options} mag]} {
+        harness::report fail draws/$case $mag
+        continue
+    }
+    set row [fingers $mag $pitch]
+    harness::case order/$case {active_order $row} $expected
+    harness::case drains_apart/$case {shared_drains $row} {}
+    harness::case ports/$case {port_names $mag} {DA DB GA GB S R}
+}
+
+harness::case defaults {
+    order [fingers [pair defaults] $pitch]
+} {dummy A B B A dummy}
+
+# Dummies
+
+harness::case dummies_2 {
+    order [fingers [pair dummies_2 -nf 2 -style ABBA -dummies 2] $pitch]
+} {dummy dummy A B B A dummy dummy}
+
+# A dummy island stands apart from the devices, sharing no column with
+# them and keeping every column of its own more than half a pitch from
+# theirs.
+harness::case dummies_own_diffusion {
+    set row [fingers [pair dummies_apart -nf 1 -style ABAB -dummies 3] $pitch]
+    set dummy {}
+    set active {}
+    foreach finger $row {
+        lassign $finger - device source drain
+        if {$device eq "dummy"} {
+            lappend dummy $source $drain
+        } else {
+            lappend active $source $drain
+        }
+    }
+    set nearest Inf
+    foreach x $dummy {
+        foreach y $active {
+            set nearest [expr {min($nearest, abs($x - $y))}]
+        }
+    }
+    expr {$nearest > $pitch / 2 ? "apart" : "$nearest um"}
+} apart
+
+# Box
+
+# The box holds every column with its diffusion and every port, and it is a
+# whole number of tap tiles on each side.
+harness::case box_holds_row {
+    set mag [pair box -nf 2 -style ABAB -dummies 2]
+    lassign [dict get $mag box] x1 y1 x2 y2
+    set faults {}
+    foreach finger [fingers $mag $pitch] {
+        foreach x [lrange $finger 2 3] {
+            if {$x - 0.15 < $x1 || $x + 0.15 > $x2} {
+                lappend faults "column $x"
+            }
+        }
+    }
+    foreach port [dict get $mag ports] {
+        lassign $port - name - px1 py1 px2 py2
+        if {$px1 < $x1 || $py1 < $y1 || $px2 > $x2 || $py2 > $y2} {
+            lappend faults "port $name"
+        }
+    }
+    foreach value [dict get $mag box] {
+        if {abs($value / 0.5 - round($value / 0.5)) > 1e-6} {
+            lappend faults "side $value"
+        }
+    }
+    set faults
+} {}
+
+harness::case hvp_pair {
+    set mag [read_mag [fie::pair hvp_pair -dev hvp -w 1.0 -l 0.6 -nf 2 -style AABB -dir $folder]]
+    set row [fingers $mag [leaf_pitch hvp_1p0x0p6]]
+    list [active_order $row] [shared_drains $row]
+} {{A A B B} {}}
+
+# Extraction
+
+# Each finger is one instance of the leaf, and a short between two nets
+# would drop one of their names from the ports and the instances.
+set extracted [extract_cell abba_2 $folder]
+harness::case extract/ports {lindex $extracted 0} {DA DB GA GB S R}
+harness::case extract/devices {expr {[llength [lindex $extracted 1]] / 2}} 6
+harness::case extract/nets {
+    set nets {}
+    foreach {instance nodes} [lindex $extracted 1] {
+        regexp {^(.*)_\d+$} $instance -> device
+        dict set nets $device [lrange $nodes 0 2]
+    }
+    lsort -stride 2 -index 0 $nets
+} {A {DA GA S} B {DB GB S} dummy {R R R}}
+
+# Option errors
+
+set empty [harness::temporary_folder]
+
+proc refuses_cleanly {name body pattern} {
+    global empty
+    harness::refuses $name $body $pattern
+    harness::case $name/nothing_written {files_in $empty} {}
+}
+
+refuses_cleanly unknown_option {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -gap 1 -dir $empty
+} {fie::pair: unknown option "-gap", expected one of -dev, -dir, -dummies, -kit, -l, -nf, -style, -w}
+
+refuses_cleanly missing_value {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -dir $empty -nf
+} {fie::pair: option -nf needs a value}
+
+refuses_cleanly missing_value_before_option {
+    fie::pair bad -dev -w 2.0 -l 0.5 -dir $empty
+} {fie::pair: option -dev needs a value}
+
+refuses_cleanly off_grid {
+    fie::pair bad -dev hvn -w 2.0 -l 0.502 -dir $empty
+} {fie::pair: -l 0.502 is off the 0.005 um grid}
+
+refuses_cleanly kit_nokit {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -kit nokit -dir $empty
+} {fie::pair: kit "nokit" is not supported, fietile draws for ihp-sg13g2 only}
+
+refuses_cleanly required_width {
+    fie::pair bad -dev hvn -l 0.5 -dir $empty
+} {fie::pair: option -w is required}
+
+refuses_cleanly device_unknown {
+    fie::pair bad -dev nmos -w 2.0 -l 0.5 -dir $empty
+} {fie::pair: -dev wants one of hvn, hvp, got "nmos"}
+
+refuses_cleanly style_unknown {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -style ABCD -dir $empty
+} {fie::pair: -style wants one of ABBA, ABAB, AABB, got "ABCD"}
+
+refuses_cleanly fingers_zero {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -nf 0 -dir $empty
+} {fie::pair: -nf wants a whole number of at least 1, got "0"}
+
+refuses_cleanly dummies_zero {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -dummies 0 -dir $empty
+} {fie::pair: -dummies wants a whole number of at least 1, got "0"}
+
+refuses_cleanly abba_odd {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -nf 3 -style ABBA -dir $empty
+} {fie::pair: -style ABBA needs an -nf that is a multiple of 2, got 3}
+
+refuses_cleanly abba_one {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -nf 1 -style ABBA -dir $empty
+} {fie::pair: -style ABBA needs an -nf that is a multiple of 2, got 1}
+
+refuses_cleanly aabb_odd {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -nf 1 -style AABB -dir $empty
+} {fie::pair: -style AABB needs an -nf that is a multiple of 2, got 1}
+
+refuses_cleanly bad_cell_name {
+    fie::pair {two words} -dev hvn -w 2.0 -l 0.5 -dir $empty
+} {fie::pair: the cell name wants letters, digits and _ only, got "two words"}
+
+refuses_cleanly missing_folder {
+    fie::pair bad -dev hvn -w 2.0 -l 0.5 -dir [file join $empty absent]
+} "fie::pair: -dir wants a writable folder, got \"[file join $empty absent]\""
+
+refuses_cleanly leaf_not_drawn {
+    fie::pair bad -dev hvn -w 3.0 -l 0.5 -dir $empty
+} {fie::pair: the finger leaf hvn_3p0x0p5 is not drawn, it is neither loaded nor on Magic's cell path*}
+
+harness::case leaf_not_drawn/not_loaded {cellname list exists hvn_3p0x0p5} 0
+
+harness::done
+quit -noprompt

@@ -2,16 +2,16 @@
 
 fietile is a Magic Tcl package for the IHP SG13G2 process that tiles a few leaf cells, drawn by our own paint code, into matched analog structures: device pairs, current mirrors, capacitor arrays, guard rings and shields. Its first user is sar_front, the front end of a 10-bit charge-redistribution SAR ADC running at 100 kS/s from 3.3 V on thick-oxide devices. sar_front holds two bootstrapped sampling switches, the two capacitor DACs and a two-stage dynamic comparator. The SAR logic is not part of the block and lives in the testbenches.
 
-Today the repository holds the package's option handling, the leaf cells, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, and the sign-off configuration with every row of the specification still open. doc/sizing.md explains the sizes and doc/comparator.md the comparator's benches and their results. What is not built yet is listed in signoff/pending.
+Today the repository holds the package's option handling, its commands fie::pair, fie::mirror and fie::ring, the leaf cells, the comparator's layout with its ring check, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, and the sign-off configuration with every row of the specification still open. doc/sizing.md explains the sizes and doc/comparator.md the comparator's benches and their results. What is not built yet is listed in signoff/pending.
 
 ## Set-up
 
 Two commands build and check everything from source:
 
-    make sar_front.gds    # every layout that exists, today the leaf cells
+    make sar_front.gds    # every layout that exists, today the leaf cells and the comparator
     make ci               # the tests, then the whole sign-off, then the open items
 
-`make views` runs the sizing script and writes the schematics from its table into build/views, and `make models` compiles the SAR logic model. `make test` runs the tests alone and ends with a line `N passed, N failed`. `make drc`, `make lvs` and `make pex` run one group of the sign-off. After a change to leaf/draw.tcl, the sizing script or a schematic template, `make update` rewrites the committed generated views (leaf cells, sizes table and schematics).
+`make views` runs the sizing script and writes the schematics from its table into build/views, and `make models` compiles the SAR logic model. `make test` runs the tests alone and ends with a line `N passed, N failed`. `make layout` runs our own ring check on the comparator, with the rings that blocks/comparator.tags names. `make drc`, `make lvs` and `make pex` run one group of the sign-off. After a change to leaf/draw.tcl, the sizing script or a schematic template, `make update` rewrites the committed generated views (leaf cells, sizes table and schematics).
 
 ## Sign-off
 
@@ -23,7 +23,7 @@ The project needs the sign-off command `signoff`, which runs the kit's DRC and L
 |---|---|
 | Magic | drawing and tiling the layouts, GDS output, extraction inside signoff |
 | netgen | LVS inside signoff |
-| KLayout | the kit's DRC deck inside signoff, and our own layout checks |
+| KLayout | the kit's DRC deck inside signoff, and our own layout checks through the Python that PYTHON_EXE names |
 | ngspice | benches and characterisation |
 | Icarus Verilog | the SAR logic model run inside ngspice |
 | tcllib | Tcl helpers for the sizing and post-processing scripts |

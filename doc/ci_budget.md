@@ -15,6 +15,9 @@ With the noise bench in signoff's runs, we ran `.ci/run` in a clean clone with a
 | Sizing tests of the DAC, switch and comparator | 0.6 |
 | Smoke decks, below | 6.3 |
 | Whole sign-off run, DRC, LVS and extraction of the six leaf and check cells | 0.3 |
+| Comparator layout, `make build/gds/comparator.gds` | 0.04 |
+| Ring check of the comparator, `make layout` | 0.01 |
+| Package tests of fie::pair, fie::mirror and fie::ring, and the ring check's tests | about 0.5 |
 
 ## Smoke decks at schematic level
 

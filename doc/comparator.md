@@ -76,3 +76,25 @@ The psd error comes almost all from the top band. Reading the interpolated wavef
 The S-curve comes out 1.05 to 1.19 times the integrated .noise. The cross-check takes the pair's gm from the static case, with the drains held at mid-swing, while in the transient the drains fall through the whole swing and the latch adds its own delay to the window. The lines above 25 MHz, which the sources leave out, would take about 3% off the S-curve.
 
 Two parts of the comparator's noise are left out of the S-curve. The kT/C that the reset devices leave on the integration nodes is a sample taken as CMPCLK rises, which a stationary source can't give without steps far below 1 ns, and the sizing estimates it at 22 uV at tt and 36 uV at ss, referred to the input. The latch's own noise is divided by the preamp's gain squared. The S-curve would therefore read a little low, by about 1.5% at ss if the reset noise adds in quadrature.
+
+## Layout
+
+blocks/comparator.tcl draws the comparator with the package's commands, and `make` writes build/gds/comparator.gds from it. The pair is a fie::pair of one finger each in ABAB order with a dummy at each end, the tail mirror a fie::mirror of one diode finger and cmp_tail_ratio output fingers in centroid order, and the clock switch a single finger. Each of the three stands in its own ptap ring from fie::ring, one under the other on the block's vertical axis. The integration capacitors are MIM cells of cmp_cint_side from leaf::cmim, one on each side of the axis. The other devices sit in an NMOS row with a ptap strip and a PMOS row above it with an ntap strip, in slots mirrored about the same axis, and a channel of Metal3 tracks between the rows wires them. The block is about 29 um by 50 um, 1461 um² as signoff's lvs reports it.
+
+The dummies of the pair and the mirror have all four terminals on VSS, and the schematic lists them the same way, so they change nothing in a simulation. blocks/comparator.tags names the three rings, one line each with the ringed cell's name and its tap type, ptap or ntap, and `#` starting a comment. `make layout` runs checks/layout on the block with it, which fails when a named cell, wherever it is placed, has no closed tap ring of that type around its box. The fault ring_deleted puts the clock switch in a plain cell in place of its ring and keeps the tag list, and checks/layout must name the missing ring.
+
+signoff's drc, lvs and pex pass on the comparator. The extracted comparator does not work yet, though. We ran the comparator's smoke deck on the schematic and on the extracted netlist, with `signoff sim signoff/sar_front.toml smoke_comparator --schematic` and `signoff sim signoff/sar_front.toml smoke_comparator`.
+
+| Figure | Netlist | tt | ss | ff |
+|---|---|---|---|---|
+| tdec_pos_ns, +0.5 LSB | schematic | 142.9 | 146.9 | 122.7 |
+| tdec_neg_ns, -0.5 LSB | schematic | 141.8 | 146.2 | 120.0 |
+| decision at +0.5 LSB | schematic | OUTP | OUTP | OUTP |
+| decision at +0.5 LSB | extracted | OUTN | OUTN | OUTN |
+| kick_pos_lsb | schematic | 0.063 | 0.062 | 0.066 |
+| kick_pos_lsb | extracted | 0.043 | 0.042 | 0.045 |
+| iavg_ua | schematic | 0.98 | 1.03 | 0.96 |
+| iavg_ua | extracted | 1.17 | 1.21 | 1.14 |
+
+The extracted comparator takes the +0.5 LSB decision the wrong way at every corner, so it has no decision time to give. We take the channel to be the cause, from the extracted capacitances and a hand estimate, and have not yet run the extracted netlist with those capacitors made equal. Each net has one Metal3 track across the whole channel, and the track order is not symmetric about the axis. CLK couples 1.1 fF into DP against 0.48 fF into DN, and 1.1 fF into LP against 2.05 fF into LN. As CLK rises, that difference of 0.6 fF on 62 fF can move DP against DN by up to about 30 mV, more than the 12 mV or so that 0.5 LSB builds up over the integration. The tracks have to be split at the axis and mirrored, so that each side's nets see the same neighbours, before the extracted figures mean anything. The current rises by 18% with the wiring capacitance that each cycle charges, 0.95 pC against 0.80 pC a cycle at tt. The kick reads lower, but it now follows a decision of the other sense, so the two figures do not compare the same event.
+
