@@ -83,7 +83,7 @@ blocks/comparator.tcl draws the comparator with the package's commands, and `mak
 
 The dummies of the pair and the mirror have all four terminals on VSS, and the schematic lists them the same way, so they change nothing in a simulation. blocks/comparator.tags names the three rings, one line each with the ringed cell's name and its tap type, ptap or ntap, and `#` starting a comment. `make layout` runs checks/layout on the block with it, which fails when a named cell, wherever it is placed, has no closed tap ring of that type around its box. The fault ring_deleted puts the clock switch in a plain cell in place of its ring and keeps the tag list, and checks/layout must name the missing ring.
 
-signoff's drc, lvs and pex pass on the comparator. The extracted comparator does not work yet, though. We ran the comparator's smoke deck on the schematic and on the extracted netlist, with `signoff sim signoff/sar_front.toml smoke_comparator --schematic` and `signoff sim signoff/sar_front.toml smoke_comparator`.
+signoff's drc, lvs and pex pass on the comparator. The extracted comparator does not work yet, though. We ran the comparator's smoke deck on the schematic and on the extracted netlist, with `signoff sim signoff/sar_front.toml smoke_comparator --schematic` and `signoff sim signoff/sar_front.toml smoke_comparator`, on the commit that lays the comparator out. The capacitances below come from the extracted netlist of that second run.
 
 | Figure | Netlist | tt | ss | ff |
 |---|---|---|---|---|
