@@ -34,22 +34,30 @@ namespace eval comparator {
         6 {buffern2 {VSS BP OUTP}  bufferp2 {VDD BP OUTP}}
     }
 
-    # Channel tracks from the NMOS row up
-    # A PMOS vertical comes down to its track past the NMOS verticals that
-    # end below it, which fixes the order of LP, LN and CLKB under DP and DN.
+    # Channel tracks from the NMOS row up, for the left of the axis
+    # The right of the axis gives each track to the mirrored net, so that a
+    # net and its mirror image see the same neighbours. The latch's LP and
+    # LN each reach the other side only for the gates of the cross-coupled
+    # pair, and they cross the axis on bridge tracks of their own. The two
+    # bridges can't share a track, so each lies between two CLKB shield
+    # tracks that span both, and LP and LN see the same nets above and
+    # below. A PMOS vertical comes down to its track past the NMOS
+    # verticals that end below it, which puts CLKB and LP under DP.
     variable tracks {
-        CLKB 0
         LP 1
-        LN 2
-        CLK 3
-        BP 4
-        BN 5
-        OUTP 6
-        OUTN 7
-        XP 8
-        XN 8
-        DP 9
-        DN 10
+        CLKB 6
+        XP 7
+        CLK 8
+        BP 9
+        OUTP 10
+        DP 11
+    }
+    variable bridges {
+        LP 3
+        LN 5
+    }
+    variable shields {
+        CLKB {0 2 4}
     }
 
     variable verticals {}
@@ -179,6 +187,17 @@ proc comparator::finger {leaf device nets x y} {
         }
     }
 
+    # Axis stub
+    # A finger on the axis with a signal on one column and the supply on the
+    # other would give its signal vertical to one side only. A Metal2 stub of
+    # the same net over the supply column, with no via down, gives LP and LN
+    # the same neighbour.
+    if {$x == 0 && ($left_net eq $supply) != ($right_net eq $supply)} {
+        set net [expr {$left_net eq $supply ? $right_net : $left_net}]
+        set side [expr {$left_net eq $supply ? -1 : 1}]
+        pin $net [expr {$side * 0.59}] $column_y
+    }
+
     # Gate
     stack $x $gate_y metal1 metal2
     pin $gate_net $x $gate_y
@@ -204,35 +223,75 @@ proc comparator::tap_row {strip x1 x2 y} {
 
 # Channel
 
-# Each pin's vertical runs to its net's track, and each net's track runs
-# between its outermost pins.
+# The track of a net's pin at x, on its own side or on its bridge
+proc comparator::track_of {net x} {
+    variable tracks
+    variable bridges
+    set home [expr {$x < 0 ? $net : [other_side $net]}]
+    if {[dict exists $tracks $home]} {
+        return [dict get $tracks $home]
+    }
+    if {[dict exists $bridges $net]} {
+        return [dict get $bridges $net]
+    }
+    error "comparator::route_channel: the net $net has no track at x = $x"
+}
+
+# Each pin's vertical runs to its track, and each track runs between its
+# outermost pins. A shield track takes a via from every vertical of its net
+# that passes it. A bridge joins its net's own side through a via on the
+# PMOS vertical nearest the axis, which passes the bridge on its way down.
 proc comparator::route_channel {base} {
     variable pins
-    variable tracks
+    variable bridges
+    variable shields
     variable track_pitch
     dict for {net points} $pins {
-        if {![dict exists $tracks $net]} {
-            error "comparator::route_channel: the net $net has no track"
-        }
-        set y [expr {$base + [dict get $tracks $net] * $track_pitch}]
-        set xs {}
+        set runs [dict create]
         foreach point $points {
             lassign $point x pin_y
+            set y [expr {$base + [track_of $net $x] * $track_pitch}]
             vertical $net $x $pin_y $y
             stack $x $y metal2 metal3
-            lappend xs $x
+            dict lappend runs $y $x
+            if {[dict exists $shields $net]} {
+                foreach track [dict get $shields $net] {
+                    set shield_y [expr {$base + $track * $track_pitch}]
+                    if {$shield_y > min($pin_y, $y) && $shield_y < max($pin_y, $y)} {
+                        stack $x $shield_y metal2 metal3
+                        dict lappend runs $shield_y $x
+                    }
+                }
+            }
         }
-        set xs [lsort -real $xs]
-        if {[lindex $xs 0] != [lindex $xs end]} {
-            wire metal3 [lindex $xs 0] $y [lindex $xs end] $y
+        if {[dict exists $bridges $net]} {
+            set y [expr {$base + [dict get $bridges $net] * $track_pitch}]
+            set join ""
+            foreach point $points {
+                lassign $point x pin_y
+                if {[track_of $net $x] != [dict get $bridges $net] && $pin_y > $y
+                        && ($join eq "" || abs($x) < abs($join))} {
+                    set join $x
+                }
+            }
+            if {$join eq ""} {
+                error "comparator::route_channel: no PMOS vertical of $net passes its bridge"
+            }
+            stack $join $y metal2 metal3
+            dict lappend runs $y $join
+        }
+        dict for {y xs} $runs {
+            set xs [lsort -real $xs]
+            if {[lindex $xs 0] != [lindex $xs end]} {
+                wire metal3 [lindex $xs 0] $y [lindex $xs end] $y
+            }
         }
     }
 }
 
-proc comparator::track_y {base net} {
-    variable tracks
+proc comparator::track_y {base net x} {
     variable track_pitch
-    return [expr {$base + [dict get $tracks $net] * $track_pitch}]
+    return [expr {$base + [track_of $net $x] * $track_pitch}]
 }
 
 # Mirror of a net name about the axis
@@ -253,7 +312,8 @@ proc comparator::rows {nleaf pleaf} {
     set half [expr {($count + 1) * $slot_pitch}]
     set nrow 0.0
     set base [expr {$nrow + 2.5}]
-    set top_track [expr {$base + [tcl::mathfunc::max {*}[dict values $tracks]] * $track_pitch}]
+    variable bridges
+    set top_track [expr {$base + [tcl::mathfunc::max {*}[dict values $tracks] {*}[dict values $bridges]] * $track_pitch}]
     set prow [expr {ceil(($top_track + 0.5) / $tile) * $tile}]
 
     dict for {slot devices} $slots {
@@ -441,27 +501,29 @@ proc comparator::lower {strip_bottom} {
     wire metal3 [expr {-$pair_exit}] $y(R) $pair_ring $y(R)
     stack $pair_ring $y(R) metal1 metal3
 
-    # Clock switch, S to TAILM on the left, D to TAIL on the right
+    # Clock switch, TAILM on its left column and TAIL on its right
+    # TAIL comes down from the pair's S bus and TAILM goes down to the
+    # mirror's D1 bus on Metal4 beside the axis, over the rings and the
+    # buses between, so that neither passes one integration node closer
+    # than the other.
     set column_y [expr {[lindex $clock 1] + 0.87}]
     set gate_y [expr {[lindex $clock 1] + 1.635}]
     set centre [expr {[lindex $clock 0] + 0.49}]
-    foreach x [list [expr {$centre - 0.59}] [expr {$centre + 0.59}]] {
-        stack $x $column_y metal1 metal3
-    }
+    set tail_x [expr {$centre + 0.59}]
+    set tailm_x [expr {$centre - 0.59}]
+    set d1 [bus_y cmp_mirror D1 $mirror]
+    lassign [port_box cmp_pair S] sx1 - sx2
+    set source_x [expr {[lindex $pair 0] + ($sx1 + $sx2) / 2}]
+    stack $tail_x $column_y metal1 metal4
+    stack $source_x $y(S) metal2 metal4
+    wire metal4 $source_x $y(S) $source_x $column_y
+    wire metal4 $source_x $column_y $tail_x $column_y
+    stack $tailm_x $column_y metal1 metal4
+    stack $tailm_x $d1 metal2 metal4
+    wire metal4 $tailm_x $d1 $tailm_x $column_y
     stack $centre $gate_y metal1 metal3
-
-    # TAIL from the pair's S bus down the right of the pair's ring
-    set tail_x [expr {[lindex $pair 0] + $ring_right + 0.75}]
-    stack $pair_exit $y(S) metal2 metal3
-    route TAIL $pair_exit $y(S) $tail_x $y(S) $tail_x $column_y [expr {$centre + 0.59}] $column_y
-
-    # TAILM down the left of the mirror's ring to its D1 bus
     lassign [fixed_box cmp_mirror] mx1 - mx2
     set mirror_exit [expr {($mx2 - $mx1) / 2 - ([lindex [port_box cmp_mirror D1] 0] - $mx1) - 0.2}]
-    set tailm_x [expr {-$mirror_half + 0.25}]
-    set d1 [bus_y cmp_mirror D1 $mirror]
-    route TAILM [expr {$centre - 0.59}] $column_y $tailm_x $column_y $tailm_x $d1 [expr {-$mirror_exit}] $d1
-    stack [expr {-$mirror_exit}] $d1 metal2 metal3
 
     # Mirror's S and R buses to its ring on the right
     set mirror_ring [expr {$mirror_half - 0.25}]
@@ -472,11 +534,14 @@ proc comparator::lower {strip_bottom} {
         stack $mirror_ring $bus metal1 metal3
     }
 
-    # CLK comes up to the dummies' gate column on the left
-    set clock_rise [expr {-3 * $slot_pitch}]
-    route CLK $centre $gate_y $clock_rise $gate_y
-    stack $clock_rise $gate_y metal2 metal3
-    set pins [list CLK $clock_rise $gate_y]
+    # CLK comes up to the dummies' gate columns on both sides
+    set clock_rise [expr {3 * $slot_pitch}]
+    route CLK [expr {-$clock_rise}] $gate_y $clock_rise $gate_y
+    set pins {}
+    foreach x [list [expr {-$clock_rise}] $clock_rise] {
+        stack $x $gate_y metal2 metal3
+        lappend pins CLK $x $gate_y
+    }
 
     # Integration capacitors
     # The top plate comes to its stack on TopMetal1, 2 um off the bottom
@@ -551,9 +616,12 @@ proc comparator::build {output gds {table ""}} {
 
     # Ports of the rows
     set edge [expr {-$half + $tile / 2}]
-    port_label CLK metal3 [channel_end CLK min] [track_y $base CLK] 3
-    port_label OUTP metal3 [channel_end OUTP min] [track_y $base OUTP] 4
-    port_label OUTN metal3 [channel_end OUTN max] [track_y $base OUTN] 5
+    set clock_end [channel_end CLK min]
+    set outp_end [channel_end OUTP min]
+    set outn_end [channel_end OUTN max]
+    port_label CLK metal3 $clock_end [track_y $base CLK $clock_end] 3
+    port_label OUTP metal3 $outp_end [track_y $base OUTP $outp_end] 4
+    port_label OUTN metal3 $outn_end [track_y $base OUTN $outn_end] 5
     port_label VDD metal1 $edge [expr {$prow + 2.5 + $tile / 2}] 7
     port_label VSS metal1 $edge [expr {-1.0 + $tile / 2}] 8
 

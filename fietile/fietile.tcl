@@ -476,19 +476,64 @@ proc fie::row_draw {finger geometry plan routing} {
     set gate_high [dict get $geometry gate_high]
     set gate_centre [expr {($gate_low + $gate_high) / 2.0}]
 
+    # Bus spans
+    set span [dict create]
+    dict for {column net} [dict get $plan columns] {
+        dict lappend span $net $column
+    }
+    foreach item [dict get $plan fingers] {
+        set device [dict get $item device]
+        if {$device ne "dummy"} {
+            dict lappend span [dict get $gates $device] [dict get $item gate]
+        }
+    }
+
     # Bus heights
+    # A net takes the first level from the row outwards where its span
+    # clears the nets already there. The two drains of a pair whose devices
+    # lie on either side of the centre then share a level, so that each sees
+    # the same neighbours, and each runs out to its own edge of the row.
     set step [dict get $row bus_pitch]
     set offset [dict get $row bus_offset]
     set level [dict create]
-    set k 0
-    foreach net $below {
-        dict set level $net [expr {-$offset - $k * $step}]
-        incr k
-    }
-    set k 0
-    foreach net $above {
-        dict set level $net [expr {$height + $offset + $k * $step}]
-        incr k
+    set shared [dict create]
+    foreach side {below above} {
+        set taken {}
+        foreach net [set $side] {
+            if {![dict exists $span $net]} {
+                error "fie::row_draw: the bus $net has no column or gate"
+            }
+            set low [expr {[tcl::mathfunc::min {*}[dict get $span $net]] - $pad}]
+            set high [expr {[tcl::mathfunc::max {*}[dict get $span $net]] + $pad}]
+            set k 0
+            while {$k < [llength $taken]} {
+                set clear 1
+                foreach other [lindex $taken $k] {
+                    lassign $other - other_low other_high
+                    if {$low < $other_high + 0.3 && $other_low < $high + 0.3} {
+                        set clear 0
+                    }
+                }
+                if {$clear} {
+                    break
+                }
+                incr k
+            }
+            if {$k == [llength $taken]} {
+                lappend taken {}
+            }
+            lset taken $k [lsort -real -index 1 [concat [lindex $taken $k] [list [list $net $low $high]]]]
+            if {$side eq "below"} {
+                dict set level $net [expr {-$offset - $k * $step}]
+            } else {
+                dict set level $net [expr {$height + $offset + $k * $step}]
+            }
+        }
+        foreach nets $taken {
+            foreach item $nets {
+                dict set shared [lindex $item 0] $nets
+            }
+        }
     }
 
     # Box
@@ -497,8 +542,10 @@ proc fie::row_draw {finger geometry plan routing} {
     set content [expr {[dict get $plan width] + 2 * $pad}]
     set box_width [expr {ceil($content / $tile - 1e-9) * $tile}]
     set shift [expr {round(($box_width - $content) / 2 / 0.005) * 0.005 + $pad}]
-    set bottom [expr {floor(([dict get $level [lindex $below end]] - $pad) / $tile + 1e-9) * $tile}]
-    set top [expr {ceil(([dict get $level [lindex $above end]] + $pad) / $tile - 1e-9) * $tile}]
+    set lowest [tcl::mathfunc::min {*}[lmap net $below {dict get $level $net}]]
+    set highest [tcl::mathfunc::max {*}[lmap net $above {dict get $level $net}]]
+    set bottom [expr {floor(($lowest - $pad) / $tile + 1e-9) * $tile}]
+    set top [expr {ceil(($highest + $pad) / $tile - 1e-9) * $tile}]
 
     # Fingers
     foreach item [dict get $plan fingers] {
@@ -544,15 +591,33 @@ proc fie::row_draw {finger geometry plan routing} {
     }
 
     # Buses and ports
+    # The first bus of a level reaches the row's left edge and the last its
+    # right edge, and each port sits at its bus's outer end.
     set left [expr {$shift - $pad}]
     set right [expr {$shift + [dict get $plan width] + $pad}]
+    set ends [dict create]
     dict for {net y} $level {
-        paint_rect metal2 $left [expr {$y - $pad}] $right [expr {$y + $pad}]
+        set nets [dict get $shared $net]
+        lassign [lindex $nets [lsearch -index 0 $nets $net]] - low high
+        set low [expr {$low + $shift}]
+        set high [expr {$high + $shift}]
+        set label_x $low
+        if {$net eq [lindex $nets end 0]} {
+            set high $right
+            set label_x [expr {$right - 2 * $pad}]
+        }
+        if {$net eq [lindex $nets 0 0]} {
+            set low $left
+            set label_x $left
+        }
+        paint_rect metal2 $low [expr {$y - $pad}] $high [expr {$y + $pad}]
+        dict set ends $net $label_x
     }
     set index 0
     foreach net $ports {
         set y [dict get $level $net]
-        box {*}[lmap value [list $left [expr {$y - $pad}] [expr {$left + 2 * $pad}] [expr {$y + $pad}]] {format %.3fum $value}]
+        set x [dict get $ends $net]
+        box {*}[lmap value [list $x [expr {$y - $pad}] [expr {$x + 2 * $pad}] [expr {$y + $pad}]] {format %.3fum $value}]
         label $net c metal2
         select area label
         port make [incr index]
