@@ -419,19 +419,21 @@ proc comparator::port_label {name layer x y index} {
 
 # Cells
 
-proc comparator::cells {output sizes} {
+# The sizes that the layout can draw, checked before anything is written
+proc comparator::check_sizes {sizes} {
+    foreach name {cmp_nfinger_w cmp_nfinger_l cmp_pfinger_w cmp_pfinger_l cmp_pair_w cmp_pair_fingers cmp_tail_ratio cmp_cint_side} {
+        if {![dict exists $sizes $name]} {
+            error "comparator: the sizes table gives no $name"
+        }
+    }
     set nleaf [fie::finger_name hvn [dict get $sizes cmp_nfinger_w] [dict get $sizes cmp_nfinger_l]]
     set pleaf [fie::finger_name hvp [dict get $sizes cmp_pfinger_w] [dict get $sizes cmp_pfinger_l]]
     set ratio [dict get $sizes cmp_tail_ratio]
-    set side [dict get $sizes cmp_cint_side]
     if {$ratio != round($ratio) || $ratio < 1} {
         error "comparator: cmp_tail_ratio = $ratio is not a whole number of at least 1"
     }
     if {[dict get $sizes cmp_pair_fingers] != 1} {
         error "comparator: the layout draws a pair of one finger each, the sizes table asks for [dict get $sizes cmp_pair_fingers]"
-    }
-    foreach leaf [list $nleaf $pleaf ptap_strip ntap_strip] {
-        load $leaf
     }
 
     # The rows and the clock switch place their vias for the 1.0/0.6 um
@@ -441,6 +443,16 @@ proc comparator::cells {output sizes} {
         if {[dict get $geometry pitch] != 0.98 || [dict get $geometry height] != 2.0 || [dict get $geometry middle] != 0.87} {
             error "comparator: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for $leaf"
         }
+    }
+    return [list $nleaf $pleaf]
+}
+
+proc comparator::cells {output sizes} {
+    lassign [check_sizes $sizes] nleaf pleaf
+    set ratio [dict get $sizes cmp_tail_ratio]
+    set side [dict get $sizes cmp_cint_side]
+    foreach leaf [list $nleaf $pleaf ptap_strip ntap_strip] {
+        load $leaf
     }
 
     # Pair, tail mirror and clock switch, each in its own ring
@@ -593,7 +605,25 @@ proc comparator::channel_end {net end} {
     return [tcl::mathfunc::$end {*}$xs]
 }
 
+# A build that stops part way removes what it wrote, so that no
+# half-drawn block is left for a later step to read.
 proc comparator::build {output gds {table ""}} {
+    set before [glob -nocomplain -directory $output *]
+    set had_gds [file exists $gds]
+    if {[catch {draw $output $gds $table} message options]} {
+        foreach file [glob -nocomplain -directory $output *] {
+            if {$file ni $before} {
+                file delete $file
+            }
+        }
+        if {!$had_gds} {
+            file delete $gds
+        }
+        return -options $options $message
+    }
+}
+
+proc comparator::draw {output gds table} {
     variable generator
     variable tile
     variable verticals {}
@@ -602,9 +632,10 @@ proc comparator::build {output gds {table ""}} {
     if {$table eq ""} {
         set table [file join $::root sizing sar_front.sizes]
     }
-    file mkdir $output [file dirname $gds]
     addpath [file join $::root build leaf]
     set sizes [table::read $table]
+    check_sizes $sizes
+    file mkdir $output [file dirname $gds]
     lassign [cells $output $sizes] nleaf pleaf
 
     fie::new_cell comparator

@@ -154,8 +154,22 @@ proc fie::new_cell {name {command fie::new_cell}} {
     if {[cellname list exists $name] ne "0"} {
         cellname delete $name
     }
-    cellname create $name
-    load $name
+
+    # Magic won't delete a cell that another loaded cell places, so a cell
+    # drawn again in the same session is emptied instead.
+    if {[cellname list exists $name] ne "0"} {
+        load $name
+        select clear
+        box values -1000000 -1000000 1000000 1000000
+        select area
+        delete
+        foreach entry [property] {
+            property [lindex $entry 0] ""
+        }
+    } else {
+        cellname create $name
+        load $name
+    }
     box values 0 0 0 0
 }
 

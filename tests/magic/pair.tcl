@@ -192,5 +192,52 @@ refuses_cleanly leaf_not_drawn {
 
 harness::case leaf_not_drawn/not_loaded {cellname list exists hvn_3p0x0p5} 0
 
+# Bus levels
+
+proc label_box {mag name} {
+    foreach port [dict get $mag ports] {
+        if {[lindex $port 1] eq $name} {
+            return [lrange $port 3 6]
+        }
+    }
+    error "label_box: no port $name"
+}
+
+proc middle_y {mag name} {
+    lassign [label_box $mag $name] - y1 - y2
+    return [format %.3f [expr {($y1 + $y2) / 2}]]
+}
+
+# Buses whose spans don't meet share a level. The first of a level takes
+# its port at the cell's left edge and the last at its right edge.
+set shared [pair shared -nf 1 -style ABAB]
+lassign [dict get $shared box] cell_left - cell_right
+harness::case shared_level/drains {
+    expr {[middle_y $shared DA] == [middle_y $shared DB] && [middle_y $shared DA] == [middle_y $shared S]}
+} 1
+harness::case shared_level/gates {expr {[middle_y $shared GA] == [middle_y $shared GB]}} 1
+harness::case shared_level/r_apart {expr {[middle_y $shared R] != [middle_y $shared DA]}} 1
+harness::case shared_level/left_port {
+    expr {[lindex [label_box $shared DA] 0] - $cell_left < 0.5 && [lindex [label_box $shared GA] 0] - $cell_left < 0.5}
+} 1
+harness::case shared_level/right_port {
+    expr {$cell_right - [lindex [label_box $shared DB] 2] < 0.5 && $cell_right - [lindex [label_box $shared GB] 2] < 0.5}
+} 1
+set stacked [pair stacked -nf 2 -style ABBA]
+harness::case own_levels/abba_2 {
+    llength [lsort -unique [lmap name {DA DB S R} {middle_y $stacked $name}]]
+} 4
+
+# Drawing again
+
+# Magic keeps a cell that a ring places, so the second drawing must
+# replace the first rather than add to it.
+harness::case drawn_again_inside_ring {
+    load ptap_strip
+    pair again -nf 2 -style ABBA
+    fie::ring again -type ptap -width 1 -net VSS -dir $folder
+    order [fingers [pair again -nf 1 -style ABAB] $pitch]
+} {dummy A B dummy}
+
 harness::done
 quit -noprompt

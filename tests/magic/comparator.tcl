@@ -1,0 +1,96 @@
+source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] .. rows.tcl]
+source blocks/comparator.tcl
+
+# The sizes table with some lines replaced, each given by its pattern
+proc table_with {folder name args} {
+    set channel [open sizing/sar_front.sizes r]
+    set text [read $channel]
+    close $channel
+    foreach {pattern replacement} $args {
+        if {![regsub -line $pattern $text $replacement text]} {
+            error "table_with: no line of the sizes table matches $pattern"
+        }
+    }
+    set file [file join $folder $name]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+proc table_setting {folder args} {
+    set replacements {}
+    set name ""
+    foreach {parameter value} $args {
+        lappend replacements "^\\.param $parameter +=.*\$" ".param $parameter = $value"
+        append name ${parameter}_$value
+    }
+    table_with $folder $name.sizes {*}$replacements
+}
+
+# A build that must fail, and leave the output folder and the GDS unwritten
+proc refuses_clean {name table pattern} {
+    set output [harness::temporary_folder]
+    set gds [file join $output .. [file tail $output].gds]
+    harness::refuses $name {comparator::build $output $gds $table} $pattern
+    harness::case "$name, nothing written" {
+        list [files_in $output] [file exists $gds]
+    } {{} 0}
+}
+
+set tables [harness::temporary_folder]
+
+# Sizes the layout can't draw
+refuses_clean "tail ratio not whole" [table_setting $tables cmp_tail_ratio 6.5] \
+    "comparator: cmp_tail_ratio = 6.5 is not a whole number*"
+refuses_clean "tail ratio zero" [table_setting $tables cmp_tail_ratio 0] \
+    "comparator: cmp_tail_ratio = 0 is not a whole number*"
+refuses_clean "pair of two fingers" [table_setting $tables cmp_pair_fingers 2] \
+    "comparator: the layout draws a pair of one finger each, the sizes table asks for 2"
+refuses_clean "finger with no leaf" [table_setting $tables cmp_nfinger_l 0.5] \
+    "*finger leaf hvn_1p0x0p5 is not drawn*"
+refuses_clean "drawn finger of another size" [table_setting $tables cmp_nfinger_w 2 cmp_nfinger_l 0.5] \
+    "comparator: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for hvn_2p0x0p5"
+refuses_clean "PMOS finger of another size" [table_setting $tables cmp_pfinger_w 2 cmp_pfinger_l 0.5] \
+    "comparator: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for hvp_2p0x0p5"
+refuses_clean "capacitor under the MIM minimum" [table_setting $tables cmp_cint_side 1.0] \
+    "*a MIM of 1.000 x 1.000 um is under the minimum*"
+refuses_clean "capacitor off grid" [table_setting $tables cmp_cint_side 5.951] \
+    "*-w*5.951*"
+
+# Tables that can't be read
+refuses_clean "table without the capacitor side" [table_with $tables short.sizes {^\.param cmp_cint_side +=.*$} ""] \
+    "comparator: the sizes table gives no cmp_cint_side"
+refuses_clean "garbled table" [table_with $tables garbled.sizes {^\.param cmp_cint_side +=.*$} ".param cmp_cint_side 5.95"] \
+    "table::read: * is not a .param line*"
+refuses_clean "missing table" [file join $tables nothing.sizes] "*nothing.sizes*"
+
+# The drawn block
+set output [harness::temporary_folder]
+comparator::build $output [file join $output comparator.gds]
+set block [read_mag [file join $output comparator.mag]]
+harness::case "ports in order" {
+    lmap port [dict get $block ports] {lindex $port 1}
+} {INP INN CLK OUTP OUTN IBIAS VDD VSS}
+harness::case "cells written" {
+    files_in $output
+} {cmp_cint.mag cmp_clock.mag cmp_clock_ring.mag cmp_mirror.mag cmp_mirror_ring.mag cmp_pair.mag cmp_pair_ring.mag comparator.gds comparator.mag}
+
+# The tail ratio reaches the mirror
+proc mirror_fingers {table} {
+    set output [harness::temporary_folder]
+    comparator::build $output [file join $output comparator.gds] $table
+    set count 0
+    foreach use [dict get [read_mag [file join $output cmp_mirror.mag]] uses] {
+        if {[string match hvn_* [dict get $use cell]]} {
+            incr count
+        }
+    }
+    return $count
+}
+harness::case "mirror of the table's ratio" {mirror_fingers ""} 9
+harness::case "mirror of a ratio of 4" {mirror_fingers [table_setting $tables cmp_tail_ratio 4]} 7
+
+harness::done
+quit -noprompt

@@ -18,6 +18,7 @@ With the noise bench in signoff's runs, we ran `.ci/run` in a clean clone with a
 | Comparator layout, `make build/gds/comparator.gds` | 0.04 |
 | Ring check of the comparator, `make layout` | 0.01 |
 | Package tests of fie::pair, fie::mirror and fie::ring, and the ring check's tests | about 0.5 |
+| Comparator build tests, `tests/magic/comparator.tcl`, thirteen builds | 0.04 |
 
 ## Smoke decks at schematic level
 

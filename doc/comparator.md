@@ -79,22 +79,39 @@ Two parts of the comparator's noise are left out of the S-curve. The kT/C that t
 
 ## Layout
 
-blocks/comparator.tcl draws the comparator with the package's commands, and `make` writes build/gds/comparator.gds from it. The pair is a fie::pair of one finger each in ABAB order with a dummy at each end, the tail mirror a fie::mirror of one diode finger and cmp_tail_ratio output fingers in centroid order, and the clock switch a single finger. Each of the three stands in its own ptap ring from fie::ring, one under the other on the block's vertical axis. The integration capacitors are MIM cells of cmp_cint_side from leaf::cmim, one on each side of the axis. The other devices sit in an NMOS row with a ptap strip and a PMOS row above it with an ntap strip, in slots mirrored about the same axis, and a channel of Metal3 tracks between the rows wires them. The block is about 29 um by 50 um, 1461 um² as signoff's lvs reports it.
+blocks/comparator.tcl draws the comparator with the package's commands, and `make` writes build/gds/comparator.gds from it. The pair is a fie::pair of one finger each in ABAB order with a dummy at each end, the tail mirror a fie::mirror of one diode finger and cmp_tail_ratio output fingers in centroid order, and the clock switch a single finger. Each of the three stands in its own ptap ring from fie::ring, one under the other on the block's vertical axis. The integration capacitors are MIM cells of cmp_cint_side from leaf::cmim, one on each side of the axis. The other devices sit in an NMOS row with a ptap strip and a PMOS row above it with an ntap strip, in slots mirrored about the same axis, and a channel of Metal3 tracks between the rows wires them. The block is 29.2 um by 49.0 um, 1432 um² as signoff's drc reports it.
 
 The dummies of the pair and the mirror have all four terminals on VSS, and the schematic lists them the same way, so they change nothing in a simulation. blocks/comparator.tags names the three rings, one line each with the ringed cell's name and its tap type, ptap or ntap, and `#` starting a comment. `make layout` runs checks/layout on the block with it, which fails when a named cell, wherever it is placed, has no closed tap ring of that type around its box. The fault ring_deleted puts the clock switch in a plain cell in place of its ring and keeps the tag list, and checks/layout must name the missing ring.
 
-signoff's drc, lvs and pex pass on the comparator. The extracted comparator does not work yet, though. We ran the comparator's smoke deck on the schematic and on the extracted netlist, with `signoff sim signoff/sar_front.toml smoke_comparator --schematic` and `signoff sim signoff/sar_front.toml smoke_comparator`, on the commit that lays the comparator out. The capacitances below come from the extracted netlist of that second run.
+### The channel
+
+Each net and its mirror image must see the same neighbours, or the clock edges put different charges on the two sides and the comparator gains an offset. Our first channel gave each net one track across the whole block, in an order that was not symmetric, and the extracted comparator took the +0.5 LSB decision the wrong way at every corner. CLK coupled 1.1 fF into DP against 0.48 fF into DN, and 1.1 fF into LP against 2.05 fF into LN.
+
+The channel now gives each track of the left half to the mirrored net on the right half, so that DP's track on the left is DN's on the right. Only the latch outputs cross the axis, each to the gates of the cross-coupled pair on the other side. They cross on two bridge tracks, which can't lie at one height, so each bridge runs between two CLKB tracks that span both bridges. The clock inverter sits on the axis with CLKB on its left column and the supply on its right, and a Metal2 stub of CLKB over the supply column gives LN the neighbour that LP has. TAIL and TAILM run on Metal4 beside the axis, CLK reaches the clock switch from both sides, and the pair's DA, S and DB buses share one level, so that the integration nodes leave the pair at the same height.
+
+The largest pair of couplings left apart is CLKB into LN and LP, 2.87 fF against 3.00 fF. The others differ by less than 0.08 fF.
+
+### Figures after extraction
+
+signoff's drc, lvs and pex pass on the comparator. We ran the comparator's smoke deck on the schematic and on the extracted netlist, with `signoff sim signoff/sar_front.toml smoke_comparator --schematic` and `signoff sim signoff/sar_front.toml smoke_comparator`, on the commit that mirrors the channel. The deck floats each input on 8 pF and decides at +0.5 LSB and then at -0.5 LSB. The capacitances quoted here come from the extracted netlist of that second run.
 
 | Figure | Netlist | tt | ss | ff |
 |---|---|---|---|---|
 | tdec_pos_ns, +0.5 LSB | schematic | 142.9 | 146.9 | 122.7 |
+| | extracted | 166.5 | 173.7 | 142.0 |
 | tdec_neg_ns, -0.5 LSB | schematic | 141.8 | 146.2 | 120.0 |
-| decision at +0.5 LSB | schematic | OUTP | OUTP | OUTP |
-| decision at +0.5 LSB | extracted | OUTN | OUTN | OUTN |
+| | extracted | 164.9 | 172.6 | 138.9 |
 | kick_pos_lsb | schematic | 0.063 | 0.062 | 0.066 |
-| kick_pos_lsb | extracted | 0.043 | 0.042 | 0.045 |
+| | extracted | 0.052 | 0.051 | 0.055 |
 | iavg_ua | schematic | 0.98 | 1.03 | 0.96 |
-| iavg_ua | extracted | 1.17 | 1.21 | 1.14 |
+| | extracted | 1.24 | 1.29 | 1.21 |
 
-The extracted comparator takes the +0.5 LSB decision the wrong way at every corner, so it has no decision time to give. We take the channel to be the cause, from the extracted capacitances and a hand estimate, and have not yet run the extracted netlist with those capacitors made equal. Each net has one Metal3 track across the whole channel, and the track order is not symmetric about the axis. CLK couples 1.1 fF into DP against 0.48 fF into DN, and 1.1 fF into LP against 2.05 fF into LN. As CLK rises, that difference of 0.6 fF on 62 fF can move DP against DN by up to about 30 mV, more than the 12 mV or so that 0.5 LSB builds up over the integration. The tracks have to be split at the axis and mirrored, so that each side's nets see the same neighbours, before the extracted figures mean anything. The current rises by 18% with the wiring capacitance that each cycle charges, 0.95 pC against 0.80 pC a cycle at tt. The kick reads lower, but it now follows a decision of the other sense, so the two figures do not compare the same event.
+Both netlists give OUTP at +0.5 LSB and OUTN at -0.5 LSB at every corner.
 
+The decision time grows by 16% to 18%. The extraction adds 8.1 fF of wiring to each integration node, 13% on the 62.4 fF of cmp_cint that the sizes table gives, and the integration takes most of the decision time. Each latch output carries another 12.1 fF, a quarter of it to CLKB, which slows the regeneration as well. The extracted time still leaves more than 40% of the decision row's 300 ns at every corner.
+
+The current grows by 26%, since every cycle charges the wiring of the nets that swing. Counting CLKB, the winning latch output, buffer node and output, the full swing of the winning integration node and the partial swing of the other, the extracted wiring comes to about 42 fF. At 3.3 V and the deck's 600 ns cycle that draws 0.23 uA, against the 0.26 uA that the runs add.
+
+The kick reads 17% lower after extraction. The deck's plates are ideal capacitors, so the edge rates of the integration nodes should not matter, and we have not traced the cause.
+
+The mirrored channel leaves a small systematic offset. We ran copies of the smoke deck with the overdrive set to ±100 uV and to ±30 uV, and with reltol=1e-5 in place of the deck's 1e-4. The extracted comparator decided right at ±100 uV at all three corners and at ±30 uV at ff, but gave OUTN at +30 uV at tt and ss. The schematic decided right at ±30 uV at every corner. The offset of the layout therefore lies between 30 uV and 100 uV at tt and ss, under the 140 uV to 186 uV of noise and far under 0.5 LSB. We take the clock inverter on the axis to be its main cause, since its CLKB column stands on one side only.
