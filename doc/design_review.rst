@@ -24,8 +24,12 @@ or run that now covers it. Where that part does not exist yet, the entry says
        apart from the weight list that builds the arrays.
      - tests/tcl/sar_logic.tcl, case fault_leaves_decoder, applies the
        dropped-unit patch to a copy of the repository and shows the table
-       at 511 with the model's weights still 512 to 1. The fault entry
-       itself waits for the linearity bench.
+       at 511 with the model's weights still 512 to 1. The linearity bench
+       reads its decoder weights from the model's own function, and
+       tests/tcl/linearity.tcl, case decoder/fault_leaves_decoder, shows
+       them unchanged after the patch. The fault unit_512_both fails the
+       dnl row with 0.995 LSB to 1.000 LSB at tt, ss and ff in
+       `signoff run` on the schematic.
    * - DR2
      - high
      - Every row at nine corner and temperature points with 120 Monte Carlo
@@ -43,8 +47,13 @@ or run that now covers it. Where that part does not exist yet, the entry says
        lose it and a code goes missing. The one-sided drop stays as a
        second fault entry, listed as a miss if it escapes. Transition
        levels come from bisection.
-     - Not built yet: both fault entries. The patch for the drop from
-       both arrays exists in tests/faults/.
+     - The faults unit_512_both and unit_512_one_side, both caught by the
+       dnl row in `signoff run` on the schematic. The one-sided drop gives
+       0.5004 LSB, 0.5101 LSB and 0.5091 LSB at tt, ss and ff, so it is
+       caught by a thin margin and may escape on the extracted arrays
+       (doc/linearity.md). tests/tcl/linearity.tcl works both weight
+       tables by hand, cases loop/unit_512_both and loop/unit_512_one_side,
+       and transition levels come from cdac::intervals.
    * - DR4
      - high
      - With the input at 3.15 V the switch gate sits near 6.1 V, and a
@@ -113,7 +122,10 @@ or run that now covers it. Where that part does not exist yet, the entry says
        over 1000 samples, and checks σ(DNL) at the 512 transition, 0.0897
        LSB, against the thesis formula's 0.0870 LSB.
        tests/tcl/sizing_cdac.tcl covers the model on hand-worked arrays.
-       Not built yet: the linearity_yield row's bench.
+       The linearity bench runs the 40 samples of the linearity_yield row
+       at tt on the sar_front schematic, and all 40 pass with DNL of
+       0.024 LSB to 0.181 LSB (`signoff sim signoff/sar_front.toml
+       linearity --schematic`). Not built yet: the extracted arrays.
    * - DR10
      - medium
      - Kickback in LSB is Q/(Cu·VREF) and does not shrink with Ct. The

@@ -19,6 +19,7 @@ With the noise bench in signoff's runs, we ran `.ci/run` in a clean clone with a
 | Ring check of the comparator, `make layout` | 0.01 |
 | Package tests of fie::pair, fie::mirror and fie::ring, and the ring check's tests | about 0.5 |
 | Comparator build tests, `tests/magic/comparator.tcl`, thirteen builds | 0.04 |
+| Linearity tests, `tests/tcl/linearity.tcl` | 0.06 |
 
 ## Smoke decks at schematic level
 
@@ -39,8 +40,13 @@ signoff runs each bench that a row names at tt, ss and ff, two runs side by side
 | decision, one hold phase and three conversions | 1.3 | 2.2 | 1.7 | 5.2 |
 | kickback, one hold phase and five conversions | 2.6 | 3.3 | 3.5 | 9.4 |
 | noise, .noise, source checks and an S-curve of 86 decisions | 12.5 | 13.0 | 17.0 | 42.4 |
+| linearity, each group of both arrays stepped once | 0.15 | 0.13 | 0.18 | 0.46 |
+| linearity, 40 mismatch samples at tt | | | | 6.8 |
 | tail_ratio fault, the decision bench again | | | | about 5 |
+| unit_512_both and unit_512_one_side faults, the linearity bench again | | | | about 1 |
 
-All three run with reltol=1e-5 and steps of at most 10 ns, which their own comments explain. A decision costs 170 to 270 steps in sar_front at that tolerance, 6 s to 10 s, so these benches cost far more per microsecond than the smoke decks. The noise times come from one `signoff sim signoff/sar_front.toml noise --schematic`, which ran the three corners side by side and took 42.4 core-minutes in all. Of a corner's time, about 0.7 minutes go to .noise and the source checks, and about 3 minutes to the hold phase and the eight tracks of the S-curve. The plan's short form of 40 decisions at each offset would put the noise bench near 120 core-minutes, more than CI has, so it takes 12.
+The decision, kickback and noise benches run with reltol=1e-5 and steps of at most 10 ns, which their own comments explain. A decision costs 170 to 270 steps in sar_front at that tolerance, 6 s to 10 s, so these benches cost far more per microsecond than the smoke decks. The noise times come from one `signoff sim signoff/sar_front.toml noise --schematic`, which ran the three corners side by side and took 42.4 core-minutes in all. Of a corner's time, about 0.7 minutes go to .noise and the source checks, and about 3 minutes to the hold phase and the eight tracks of the S-curve. The plan's short form of 40 decisions at each offset would put the noise bench near 120 core-minutes, more than CI has, so it takes 12.
 
-The extracted sar_front keeps the same transistors and adds resistors and capacitors. In a run of 2 us of the decision deck, evaluating the devices took 7.2 s of 9.5 s and the matrix 1.1 s, so we expect the extracted netlist to cost about 1.2 to 1.5 times as much, which puts the three benches near 70 to 85 core-minutes. That is more than CI has on two cores beside the tests, so the noise bench's S-curve has to become cheaper again before the extracted sar_front runs in CI.
+The linearity times come from `signoff sim signoff/sar_front.toml linearity --schematic`, eight runs side by side on eight cores. A sample took 10.2 s on average and a corner 8 s to 11 s, of which ngspice's setup and device evaluation take most. Each fault runs the bench at the three corners but without the samples.
+
+The extracted sar_front keeps the same transistors and adds resistors and capacitors. In a run of 2 us of the decision deck, evaluating the devices took 7.2 s of 9.5 s and the matrix 1.1 s, so we expect the extracted netlist to cost about 1.2 to 1.5 times as much, which puts the three benches near 70 to 85 core-minutes. That is more than CI has on two cores beside the tests, so the noise bench's S-curve has to become cheaper again before the extracted sar_front runs in CI. The linearity bench simulates the 2176 unit capacitors of both arrays and their switches, and extraction will add a resistor and a few capacitors for each unit's feed. We expect that to cost at most twice the schematic's time, 15 core-minutes for the three corners and the 40 samples.
