@@ -14,9 +14,9 @@ BUILT = $(GENERATED:%=build/views/%)
 
 # Layouts
 
-sar_front.gds: build/leaf/done build/gds/comparator.gds
+sar_front.gds: build/leaf/done build/gds/comparator.gds build/gds/cdac_array.gds build/gds/cdac.gds
 
-build/leaf/done: leaf/draw.tcl $(PACKAGE)
+build/leaf/done: leaf/draw.tcl $(SIZES) sizing/table.tcl $(PACKAGE)
 	rm -rf build/leaf build/gds
 	mkdir -p build
 	$(MAGIC) leaf/draw.tcl build/leaf build/gds </dev/null >build/leaf.log 2>&1 \
@@ -27,6 +27,12 @@ build/gds/comparator.gds: blocks/comparator.tcl build/leaf/done $(SIZES) sizing/
 	mkdir -p build/blocks
 	$(MAGIC) blocks/comparator.tcl build/blocks $@ </dev/null >build/blocks/comparator.log 2>&1 \
 		|| { grep -a 'comparator.tcl:' build/blocks/comparator.log; exit 1; }
+
+# One run draws the array, the switch bank and the DAC that holds both.
+build/gds/cdac_array.gds build/gds/cdac.gds &: blocks/cdac.tcl blocks/cdac_switches.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
+	mkdir -p build/blocks
+	$(MAGIC) blocks/cdac.tcl build/blocks build/gds/cdac_array.gds </dev/null >build/blocks/cdac.log 2>&1 \
+		|| { grep -a 'cdac.tcl:' build/blocks/cdac.log; exit 1; }
 
 # Sizes and schematics
 
@@ -76,9 +82,10 @@ test: build/leaf/done views models
 
 # Own layout check
 
-layout: build/gds/comparator.gds
+layout: build/gds/comparator.gds build/gds/cdac_array.gds
 	@[ -n "$(PYTHON_EXE)" ] || { echo "make layout: PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) checks/layout build/gds/comparator.gds blocks/comparator.tags
+	$(PYTHON_EXE) checks/layout build/gds/cdac_array.gds blocks/cdac.tags
 
 drc lvs pex: sar_front.gds
 	signoff run $(CONFIG) --only $@

@@ -104,6 +104,14 @@ proc linearity::deck {header netlist sizes groups} {
     # low, so they float from there.
     lappend lines ".ic v([dict get $nets top_p])={vcm} v([dict get $nets top_n])={vcm}"
 
+    # A shunt of 1e14 ohm on every node gives the decode's stack nodes,
+    # which float between off devices, a path at the operating point.
+    # Without it the operating point failed in 2 of the 40 mismatch
+    # samples, and with 1e15 ohm in one sample of the extracted study. A
+    # shunt of 1e12 ohm let the floating top plates drift by 80 uV a step,
+    # and this one moves them by under 1 uV.
+    lappend lines ".option rshunt=1e14"
+
     # ngspice's meas prints seven digits, a microvolt on the plates, so the
     # reads are printed again with twelve.
     set count [llength $groups]

@@ -97,13 +97,19 @@ module sar_logic (
     always @(posedge CLOCK) if (CLOCK === 1'b1) begin
         tick <= (tick == CONVERSION - 1) ? 0 : tick + 1;
 
-        // Track, bottom plates back at VCM
+        // Track, then the bottom plates back at VCM a cycle later. The
+        // parked switches hold the plates while the sampling switch takes
+        // the top plate to the new input. Released together, the plates
+        // floated while the top plate stepped and went up to 0.69 V past
+        // their rails.
         if (tick == 0) begin
             SAMPLE <= 1;
-            enable <= 0;
-            direction <= 0;
             DONE <= 0;
             unsure <= 0;
+        end
+        if (tick == 1) begin
+            enable <= 0;
+            direction <= 0;
         end
         if (tick == TRACK_END)
             SAMPLE <= 0;

@@ -75,8 +75,19 @@ or run that now covers it. Where that part does not exist yet, the entry says
        codes.
      - Feeds run in channels between unit columns with the mesh opened
        above them, and each group may add at most 0.4 fF.
-     - Not built yet: the extracted-weight cross-check, which prints each
-       group's excess over its units.
+     - fie::caparray runs each group's feed down a channel between unit
+       columns on Metal3, no top-plate TopMetal1 crosses a channel, and
+       fie::shield lays a grounded TopMetal1 shield over each group's
+       tracks. benches/weights.tcl on the extracted cdac_array gives each
+       group's offset beyond its units' own wiring, at most 0.093 fF in
+       B10 against the 0.4 fF budget (`signoff extract
+       signoff/sar_front.toml cdac_array`, then `tclsh benches/weights.tcl
+       build/extracted/cdac_array.spice cdac_array`). Built without its
+       shields the array gives 0.877 fF. checks/layout fails a tagged feed
+       under 95% shield cover, and the fault shield_deleted is caught by
+       it. The shields add 387 fF to the top plate, and the array's other
+       top-plate parasitic of 579 fF is 1.63 times the 3% of Ct that the
+       sizing assumed, listed in signoff/pending (doc/cdac.md).
    * - DR6
      - medium
      - The thd bench read the top plate 1 us after sampling, in the middle
@@ -124,8 +135,10 @@ or run that now covers it. Where that part does not exist yet, the entry says
        tests/tcl/sizing_cdac.tcl covers the model on hand-worked arrays.
        The linearity bench runs the 40 samples of the linearity_yield row
        at tt on the sar_front schematic, and all 40 pass with DNL of
-       0.024 LSB to 0.181 LSB (`signoff sim signoff/sar_front.toml
-       linearity --schematic`). Not built yet: the extracted arrays.
+       0.023 LSB to 0.253 LSB (`signoff sim signoff/sar_front.toml
+       linearity --schematic`). With the extracted cdac_array in place of
+       the schematic's, all 40 pass with DNL of 0.027 LSB to 0.209 LSB, a
+       study outside CI (doc/cdac.md).
    * - DR10
      - medium
      - Kickback in LSB is Q/(Cu·VREF) and does not shrink with Ct. The
@@ -144,6 +157,39 @@ or run that now covers it. Where that part does not exist yet, the entry says
        next decision is 0.007 LSB to 0.052 LSB, but the peak at ±0.5 LSB is
        0.726 LSB to 0.738 LSB, a spike of about 1 ns after the decision, and
        the row is listed as missed in signoff/pending (doc/comparator.md).
+
+   * - DR11
+     - high
+     - At the start of every track phase the rising REFILLB edge kicks the
+       floating REFILL node and LATE above VDD while GATE is still at 0 V,
+       and about twenty terminal pairs of the bootstrapped switch see
+       3.301 V to 3.338 V at ss.
+     - Cancel the charge coupled onto REFILL, slow the REFILLB edge, hold
+       the smoke deck's largest device voltage to 3.3 V, and run it at ff
+       and -40 C too.
+     - Not built yet. tests/tcl/smoke.tcl lists the case
+       switch_every_device_within_3v3 as a miss at tt, ss and ff with
+       3.34 V to 3.35 V.
+   * - DR12
+     - high
+     - When a group moves, the top plate's step drags the bottom plates of
+       the groups parked at VSS or VREF past their rail. With +2.9 V
+       differential at tt the parked 512 plate reached -0.296 V, and the
+       256 and 128 plates 0.20 V and 0.15 V past, so their switches saw
+       about 3.6 V.
+     - The parked switches grow with the group, to at most 0.5 ns of Ron·C
+       at ss, and an always-on 1.0/20 um device slows the edge that turns
+       a switch on, inside t_dac. The turn-off devices grow with the
+       switch, and the SAR logic releases the groups a cycle after the
+       sampling switch closes (doc/sizing.md).
+     - benches/excursion.sp prints each plate's largest excursion past its
+       rail in a conversion of +2.9 V and one of -2.9 V, and at the track
+       start and reset after each (`signoff sim benches/excursion.toml
+       excursion --schematic`). During the conversions the worst is
+       39 mV, the 512 group at ss. At the track start and reset the big
+       groups still go 113 mV to 133 mV past, the redundant 64 group up to
+       433 mV and the 1-unit and 2-unit groups about 210 mV, which is
+       listed as a miss in signoff/pending. Not built yet: checks/voltage.
 
 Second review
 -------------

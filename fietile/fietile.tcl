@@ -90,6 +90,20 @@ proc fie::check_value {command name kind value} {
             }
             return $value
         }
+        names {
+            if {[catch {llength $value} size] || $size == 0} {
+                fail $command "$name wants a list of names, got \"$value\""
+            }
+            foreach item $value {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $item]} {
+                    fail $command "$name wants names of letters, digits and _ only, got \"$item\""
+                }
+            }
+            if {[llength [lsort -unique $value]] != $size} {
+                fail $command "$name names one item twice in \"$value\""
+            }
+            return $value
+        }
         choice {
             set allowed [lrange $kind 1 end]
             if {$value ni $allowed} {
@@ -650,7 +664,7 @@ proc fie::row_draw {finger geometry plan routing} {
 
 # Commands
 
-foreach command {pair mirror ring} {
+foreach command {pair mirror ring caparray shield} {
     source [file join [file dirname [info script]] $command.tcl]
 }
 unset command

@@ -1,29 +1,37 @@
 package require fietile
+source [file join [file dirname [file normalize [info script]]] .. sizing table.tcl]
 
 namespace eval leaf {
     variable generator leaf/draw.tcl
 
+    # The unit capacitor takes its side from the sizes table.
+    variable unit_side [table::get [table::read [file join [file dirname [file normalize [info script]]] .. sizing sar_front.sizes]] cu_side]
+
     # Leaf table: the command and options that draw each cell, in the order
     # that they are drawn. A check cell reads the leaves drawn before it.
-    variable cells {
-        cu_cmim           {leaf::cmim -w 2.0 -l 2.0}
-        via_m1m2          {leaf::via -from metal1 -to metal2}
-        via_m2m3          {leaf::via -from metal2 -to metal3}
-        via_m3m4          {leaf::via -from metal3 -to metal4}
-        via_m4m5          {leaf::via -from metal4 -to metal5}
-        via_m5m6          {leaf::via -from metal5 -to metal6}
-        via_check         {leaf::via_check -unit cu_cmim}
-        hvn_2p0x0p5       {leaf::finger -dev hvn -w 2.0 -l 0.5}
-        hvn_1p0x0p6       {leaf::finger -dev hvn -w 1.0 -l 0.6}
-        hvp_2p0x0p5       {leaf::finger -dev hvp -w 2.0 -l 0.5}
-        hvp_1p0x0p6       {leaf::finger -dev hvp -w 1.0 -l 0.6}
-        ptap_strip        {leaf::tap -type ptap}
-        ntap_strip        {leaf::tap -type ntap}
-        hvn_2p0x0p5_check {leaf::check -finger hvn_2p0x0p5}
-        hvn_1p0x0p6_check {leaf::check -finger hvn_1p0x0p6}
-        hvp_2p0x0p5_check {leaf::check -finger hvp_2p0x0p5}
-        hvp_1p0x0p6_check {leaf::check -finger hvp_1p0x0p6}
-    }
+    variable cells [subst -nocommands {
+        cu_cmim            {leaf::cmim -w $unit_side -l $unit_side}
+        via_m1m2           {leaf::via -from metal1 -to metal2}
+        via_m2m3           {leaf::via -from metal2 -to metal3}
+        via_m3m4           {leaf::via -from metal3 -to metal4}
+        via_m4m5           {leaf::via -from metal4 -to metal5}
+        via_m5m6           {leaf::via -from metal5 -to metal6}
+        via_check          {leaf::via_check -unit cu_cmim}
+        hvn_2p0x0p5        {leaf::finger -dev hvn -w 2.0 -l 0.5}
+        hvn_1p0x0p6        {leaf::finger -dev hvn -w 1.0 -l 0.6}
+        hvp_2p0x0p5        {leaf::finger -dev hvp -w 2.0 -l 0.5}
+        hvp_1p0x0p6        {leaf::finger -dev hvp -w 1.0 -l 0.6}
+        hvn_1p0x20p0       {leaf::finger -dev hvn -w 1.0 -l 20.0}
+        hvp_1p0x20p0       {leaf::finger -dev hvp -w 1.0 -l 20.0}
+        ptap_strip         {leaf::tap -type ptap}
+        ntap_strip         {leaf::tap -type ntap}
+        hvn_2p0x0p5_check  {leaf::check -finger hvn_2p0x0p5}
+        hvn_1p0x0p6_check  {leaf::check -finger hvn_1p0x0p6}
+        hvp_2p0x0p5_check  {leaf::check -finger hvp_2p0x0p5}
+        hvp_1p0x0p6_check  {leaf::check -finger hvp_1p0x0p6}
+        hvn_1p0x20p0_check {leaf::check -finger hvn_1p0x20p0}
+        hvp_1p0x20p0_check {leaf::check -finger hvp_1p0x20p0}
+    }]
 }
 
 proc leaf::um {value} {

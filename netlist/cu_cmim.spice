@@ -1,3 +1,3 @@
 .subckt cu_cmim TOP BOT
-XC1 TOP BOT cap_cmim w=2u l=2u
+XC1 TOP BOT cap_cmim w=2.6u l=2.6u
 .ends

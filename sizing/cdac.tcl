@@ -328,6 +328,16 @@ proc cdac::fingers {resistance group total swing lsb time margin} {
     return [expr {max(1, int(ceil($resistance / $limit)))}]
 }
 
+# Fingers that hold a parked group's plate to its rail with a time constant
+# of at most tau. The plate sees the top plate's step through its own
+# capacitance, so the group's whole capacitance counts here.
+proc cdac::parking_fingers {resistance group tau} {
+    if {$resistance <= 0 || $group <= 0 || $tau <= 0} {
+        error "cdac::parking_fingers: needs a positive resistance, capacitance and time constant, got $resistance, $group, $tau"
+    }
+    return [expr {max(1, int(ceil($resistance * $group / $tau)))}]
+}
+
 # Settling time of one group, from the same series capacitance
 proc cdac::settling_time {resistance group total swing lsb} {
     set series [expr {$group * ($total - $group) / $total}]
@@ -395,9 +405,9 @@ proc cdac::characterise {corner side vdd vcm fingers} {
 # of what each node drives. A node charges once a conversion: the EN
 # inverter's output and its buffer always, and one of the two switch gates,
 # so the two gates count half each.
-proc cdac::drive_charge {figures vref_count vss_count vcm_count} {
+proc cdac::drive_charge {figures vref_count vss_count vcm_count off_count} {
     set logic [expr {[dict get $figures qg_logic_n] + [dict get $figures qg_logic_p]}]
-    set enable_bar [expr {$vcm_count * [dict get $figures qg_vcm_n] + 2 * $logic}]
+    set enable_bar [expr {$vcm_count * [dict get $figures qg_vcm_n] + (1 + $off_count) * $logic}]
     set enable [expr {$vcm_count * [dict get $figures qg_vcm_p]}]
     set switches [expr {($vref_count * [dict get $figures qg_vref] + $vss_count * [dict get $figures qg_vss]) / 2.0}]
     return [expr {$enable_bar + $enable + $switches}]
@@ -515,8 +525,11 @@ proc cdac::run {} {
     sizing::input cdac_logic_w 1.0 um "finger of the decode gates, which drive a few fingers only"
     sizing::input cdac_logic_l 0.6 um "every decode NMOS gate swings the full supply"
     sizing::input cdac_settle_margin 1.5 ratio "on resistance rises by up to half across the 1.65 V swing, and the decode takes a little of t_dac"
+    sizing::input cdac_park_tau 0.5e-9 s "Ron C of a parked group on its VREF or VSS switch at ss, short beside the moving plate's edge, so that the top plate's step drags the parked plate only a little past its rail"
+    sizing::input cdac_fanout 4 ratio "switch fingers per finger of the decode devices that turn them off, which must beat the VCM gate's opening at the reset"
+    sizing::input cdac_edge_l 20 um "length of the always-on device in series with the decode that turns a VREF or VSS switch on, which slows the moving plate's edge to tens of ns while the switch still settles in t_dac"
 
-    foreach name {cdac_vss_l cdac_vcm_l cdac_logic_l} {
+    foreach name {cdac_vss_l cdac_vcm_l cdac_logic_l cdac_edge_l} {
         full_swing_length $name [sizing::value $name]
     }
     set fingers [dict create \
@@ -549,13 +562,19 @@ proc cdac::run {} {
     foreach group $groups weight $weights {
         set capacitance [expr {$weight * $slow_unit}]
         set counts {}
-        foreach name {vref vss vcm} {
-            set count [fingers [dict get $worst ron_$name] $capacitance $slow_total $swing $lsb $time $margin]
-            sizing::size cdac_${name}_nf$group $count count "Ron C of the $weight-unit group into Ct at ss, to a quarter LSB in t_dac with cdac_settle_margin"
-            lappend counts $count
+        foreach name {vref vss} {
+            set settle [fingers [dict get $worst ron_$name] $capacitance $slow_total $swing $lsb $time $margin]
+            set park [parking_fingers [dict get $worst ron_$name] $capacitance [sizing::value cdac_park_tau]]
+            sizing::size cdac_${name}_nf$group [expr {max($settle, $park)}] count "the larger of $settle fingers that settle the $weight-unit group in t_dac and $park that park it within cdac_park_tau, at ss"
+            lappend counts [sizing::value cdac_${name}_nf$group]
         }
+        set count [fingers [dict get $worst ron_vcm] $capacitance $slow_total $swing $lsb $time $margin]
+        sizing::size cdac_vcm_nf$group $count count "Ron C of the $weight-unit group into Ct at ss, to a quarter LSB in t_dac with cdac_settle_margin"
+        lappend counts $count
+        set off [expr {int(ceil(double(max([lindex $counts 0], [lindex $counts 1])) / [sizing::value cdac_fanout]))}]
+        sizing::size cdac_off_nf$group $off count "fingers of each decode device that turns the group's VREF or VSS switch off, cdac_fanout switch fingers each"
         lassign $counts count_vref count_vss count_vcm
-        set drive [expr {$drive + [drive_charge $typical $count_vref $count_vss $count_vcm]}]
+        set drive [expr {$drive + [drive_charge $typical $count_vref $count_vss $count_vcm $off]}]
         if {$group == [lindex $groups 0]} {
             foreach name {vref vss vcm} count $counts {
                 sizing::size cdac_settle_$name [expr {[settling_time [dict get $worst ron_$name] $capacitance $slow_total $swing $lsb] / $count}] s \

@@ -1,5 +1,7 @@
 import itertools
 import os
+import subprocess
+import sys
 
 _folders = itertools.count(1)
 
@@ -40,6 +42,26 @@ def temporary_folder():
     folder = os.path.join("build", "tests", f"tmp{os.getpid()}_{next(_folders)}")
     os.makedirs(folder, exist_ok=True)
     return folder
+
+
+# A Python script run as a child, with its exit status and output lines
+def run(*arguments):
+    finished = subprocess.run([sys.executable, *arguments], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=300)
+    return finished.returncode, finished.stdout.splitlines()
+
+
+# Layout check
+def layout(gds, tags, *options):
+    return run("checks/layout", gds, tags, *options)
+
+
+def passed(*lines):
+    return 0, [*lines, "LAYOUT PASS"]
+
+
+def failed(*lines):
+    return 1, [*lines, "LAYOUT FAIL"]
 
 
 def done():

@@ -17,7 +17,9 @@ cdac_step: the 512 group to VREF, the 1 group to VSS, then both back to VCM
 .csparam band = {lsb / 8}
 
 * The top plate floats in the DAC, so the leak only sets its DC level.
-.options reltol=1e-6 vntol=1e-9 chgtol=1e-20
+* chgtol stays at its default, since 1e-20 stops the run with a time step
+* too small when the 1 group's slow decode edge starts.
+.options reltol=1e-6 vntol=1e-9
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd / 2}

@@ -83,6 +83,7 @@ module sar_logic_tb;
     real sample_fall, first_rise, first_fall, last_rise, last_fall, code_time, done_time;
     integer clocks = 0;
     integer released = 1;
+    integer held = 1;
     reg [10:0] previous_en = 0;
     reg [8 * 64 - 1:0] order_text, move_text, direction_text;
     initial begin
@@ -104,9 +105,13 @@ module sar_logic_tb;
     always @(code) if (conversion == TIMED) code_time = $realtime - start;
     always @(posedge done) if (conversion == TIMED) done_time = $realtime - start;
 
-    // Every group back at VCM once SAMPLE rises
+    // Every group still parked as SAMPLE rises, and back at VCM a cycle
+    // later. Every conversion but the first leaves all eleven groups moved.
     always @(posedge sample) begin
         #1;
+        if (conversion > 0 && en !== 11'h7ff)
+            held = 0;
+        #100;
         if (en !== 0 || dir !== 0)
             released = 0;
     end
@@ -146,6 +151,7 @@ module sar_logic_tb;
         $display("done_time = %0.0f", done_time);
         $display("length = %0.0f", length);
         $display("released = %0d", released);
+        $display("held = %0d", held);
         $display("order =%0s", order_text);
         $display("moves =%0s", move_text);
         $display("directions =%0s", direction_text);

@@ -1,22 +1,12 @@
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import harness
+from harness import failed, layout, run
 
 CASES = "tests/cases"
 folder = harness.temporary_folder()
-
-
-def run(*arguments):
-    finished = subprocess.run([sys.executable, *arguments], stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=300)
-    return finished.returncode, finished.stdout.splitlines()
-
-
-def layout(gds, tags, *options):
-    return run("checks/layout", gds, tags, *options)
 
 
 def drawn(name):
@@ -25,10 +15,6 @@ def drawn(name):
 
 def tags(name):
     return os.path.join(CASES, name + ".tags")
-
-
-def failed(*lines):
-    return 1, [*lines, "LAYOUT FAIL"]
 
 
 def open_ring(cell, box, kind="ptap", instead=""):

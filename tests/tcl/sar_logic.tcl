@@ -76,7 +76,7 @@ proc logic_report {model} {
             dict set report $name [string trim $values]
         }
     }
-    foreach name {sample_fall first_cycle last_cycle cycles code_time done_time length released order moves directions codes flags} {
+    foreach name {sample_fall first_cycle last_cycle cycles code_time done_time length released held order moves directions codes flags} {
         if {![dict exists $report $name]} {
             error "the model's test bench printed no $name"
         }
@@ -149,6 +149,11 @@ harness::case directions {
 
 harness::case groups_back_to_vcm {
     dict get $report released
+} 1
+
+# The plates stay parked until the sampling switch holds the top plate
+harness::case groups_held_into_track {
+    dict get $report held
 } 1
 
 # A comparator stuck with both outputs low at the fourth decision counts as

@@ -121,6 +121,24 @@ harness::refuses fingers_whole_plate {
     cdac::fingers 1000 2e-12 2e-12 1.65 $lsb 10e-9 1.0
 } {cdac::fingers: needs 0 < group < total*}
 
+# 1 kohm x 1 pF is 1 ns, so 2 ns needs 1 finger. 1 ns needs 1, and a
+# tau a little under it needs 2.
+harness::case parking_fingers_at_tau {
+    cdac::parking_fingers 1000 1e-12 1e-9
+} 1
+
+harness::case parking_fingers_past_tau {
+    cdac::parking_fingers 1000 1e-12 0.999e-9
+} 2
+
+harness::case parking_fingers_scale_with_group {
+    list [cdac::parking_fingers 3000 512e-14 0.5e-9] [cdac::parking_fingers 3000 256e-14 0.5e-9]
+} {31 16}
+
+harness::refuses parking_fingers_no_tau {
+    cdac::parking_fingers 1000 1e-12 0
+} {cdac::parking_fingers: needs a positive*}
+
 harness::case full_swing_length_at_rule {
     cdac::full_swing_length cdac_vss_l 0.6
 } 0.6
@@ -323,8 +341,9 @@ harness::case cdac_run {
         [expr {abs($unit / [cdac::unit_capacitance [cdac::mim_model $models tt] $side] - 1) < 1e-6}] \
         [expr {abs([sizing::value cdac_ct] / (1088 * $unit / 0.97) - 1) < 1e-6}] \
         [expr {[sizing::value cdac_dnl_mid_sigma] / [sizing::value cdac_dnl_sigma_thesis] < 1.25}] \
-        [expr {[sizing::value cdac_vref_nf10] >= 1 && [sizing::value cdac_vcm_nf0] >= 1}]
-} {1 1 1 1 1 1}
+        [expr {[sizing::value cdac_vref_nf10] >= 1 && [sizing::value cdac_vcm_nf0] >= 1}] \
+        [expr {[sizing::value cdac_vss_nf10] > [sizing::value cdac_vss_nf9] && [sizing::value cdac_vref_nf9] > [sizing::value cdac_vref_nf8]}]
+} {1 1 1 1 1 1 1}
 set cdac_sizes $sizing::values
 
 # The next smaller side on the grid misses the yield
@@ -340,7 +359,8 @@ set table [file join $folder cdac.sizes]
 write_table $cdac_sizes $table
 
 proc netlist_lines {table} {
-    return [cdac_netlist::lines [table::read $table]]
+    set sizes [table::read $table]
+    return [concat [cdac_netlist::array_lines $sizes] [cdac_netlist::lines $sizes]]
 }
 
 harness::case netlist_units {
@@ -352,12 +372,28 @@ harness::case netlist_units {
 } {1088 512 1 1}
 
 harness::case netlist_ports {
-    lindex [netlist_lines $table] 0
-} {.subckt cdac TOP EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 VREF VCM VDD VSS}
+    lsearch -all -inline [netlist_lines $table] {.subckt *}
+} {{.subckt cdac_array TOP B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 VCM VSS} {.subckt cdac_switches B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 VREF VCM VDD VSS} {.subckt cdac TOP EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 VREF VCM VDD VSS}}
 
-harness::case netlist_no_multiplier {
-    llength [lsearch -all -regexp [netlist_lines $table] {\sm=}]
-} 0
+# Parked switches grow with the group, and the two always-on devices that
+# starve the turn-on edges carry the edge length
+harness::case netlist_parked_fingers {
+    set lines [netlist_lines $table]
+    list [lsearch -inline -regexp $lines {^XGND10 B10 GSS10 VSS }] [lsearch -inline -regexp $lines {^XREF10 B10 GREF10 VREF }]
+} [list "XGND10 B10 GSS10 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=[dict get $cdac_sizes cdac_vss_nf10]" \
+    "XREF10 B10 GREF10 VREF VREF sg13_hv_pmos w=2u l=0.5u ng=1 m=[dict get $cdac_sizes cdac_vref_nf10]"]
+
+harness::case netlist_edge_devices {
+    set length [dict get $cdac_sizes cdac_edge_l]
+    llength [lsearch -all -regexp [netlist_lines $table] "^X(RN\\d+_E SLOWN\\d+ VDD VSS|SP\\d+_E SLOWP\\d+ VSS VDD) .* l=${length}u "]
+} 22
+
+# m= stands only on the kit's devices, whose model takes it as the
+# multiplier, never on a subcircuit of our own
+harness::case netlist_multiplier_on_kit_devices_only {
+    set lines [lsearch -all -inline -regexp [netlist_lines $table] {\sm=}]
+    list [expr {[llength $lines] > 0}] [llength [lsearch -all -inline -not -regexp $lines { sg13_hv_[np]mos .* m=\d+$}]]
+} {1 0}
 
 harness::case netlist_nmos_length {
     set short 0
@@ -471,7 +507,10 @@ harness::case step_reset_settles {
     expr {[dict get $step_figures settle_reset_ns] > 0 && [dict get $step_figures settle_reset_ns] < [dict get $cdac_sizes t_dac] * 1e9}
 } 1
 
-# The energy model's VREF charge for the same three moves
+# The energy model's VREF charge for the same three moves. The model leaves
+# out the bottom plate's junctions to the VREF switches' well, which VREF
+# charges by 1.65 V once a cycle. The 51 fingers of the 512 group add about
+# 4% that way, so the check allows 6%.
 harness::case step_vref_charge {
     set capacitors {}
     foreach weight {512 256 128 64 64 32 16 8 4 2 1 1} {
@@ -483,7 +522,7 @@ harness::case step_vref_charge {
     set state [energy::move $state [lreplace $resting 0 0 3.3] $capacitors $slow_total 3.3 1.65 charges]
     set state [energy::move $state [lreplace [lreplace $resting 0 0 3.3] 10 10 0.0] $capacitors $slow_total 3.3 1.65 charges]
     set state [energy::move $state $resting $capacitors $slow_total 3.3 1.65 charges]
-    expr {abs([dict get $step_figures vref_pc] / ([dict get $charges vref] * 1e12) - 1) < 0.01}
+    expr {abs([dict get $step_figures vref_pc] / ([dict get $charges vref] * 1e12) - 1) < 0.06}
 } 1
 
 # The decode's gate-charge estimate leaves out junctions and the crowbar

@@ -1,0 +1,22 @@
+* sar_front cells, schematic
+.subckt bootsw VIN VOUT SAMPLE VDD VSS
+XM1 VOUT SAMPLE VIN VSS sg13_hv_nmos w=4u l=0.5u ng=2
+.ends bootsw
+
+.subckt cdac_array TOP B0 B1 VCM VSS
+X0 TOP B1 cap_cmim l=2.6u w=2.6u
+X1 VSS VSS cap_cmim l=2.6u w=2.6u
+X2 TOP B0 cap_cmim l=2.6u w=2.6u
+X3 TOP B1 cap_cmim l=2.6u w=2.6u
+X4 TOP VCM cap_cmim l=2.6u w=2.6u
+Cw0 B0 TOP 4.0792e-16
+Cw1 B1 TOP 7.7838e-16
+Cw2 TOP VSS 4.8774e-15
+Cw3 TOP untied_substrate 9.12997e-16
+Rfloat0 untied_substrate 0 1e15
+Rsubstrate untied_substrate 0 1m
+.ends cdac_array
+
+.subckt cdac TOP B0 B1 VCM VSS
+Xarray TOP B0 B1 VCM VSS cdac_array
+.ends cdac

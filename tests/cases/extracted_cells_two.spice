@@ -1,0 +1,16 @@
+* sar_front cells, schematic, with the array twice
+.subckt cdac_array TOP B0 B1 VCM VSS
+XC1_0 TOP B1 cap_cmim w=2.6u l=2.6u
+XC1_1 TOP B1 cap_cmim w=2.6u l=2.6u
+XC0_0 TOP B0 cap_cmim w=2.6u l=2.6u
+XT0 TOP VCM cap_cmim w=2.6u l=2.6u
+.ends cdac_array
+
+.subckt cdac_array TOP B0 B1 VCM VSS
+XC1_0 TOP B1 cap_cmim w=2.6u l=2.6u
+XC0_0 TOP B0 cap_cmim w=2.6u l=2.6u
+.ends cdac_array
+
+.subckt cdac TOP B0 B1 VCM VSS
+Xarray TOP B0 B1 VCM VSS cdac_array
+.ends cdac

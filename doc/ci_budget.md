@@ -20,6 +20,17 @@ With the noise bench in signoff's runs, we ran `.ci/run` in a clean clone with a
 | Package tests of fie::pair, fie::mirror and fie::ring, and the ring check's tests | about 0.5 |
 | Comparator build tests, `tests/magic/comparator.tcl`, thirteen builds | 0.04 |
 | Linearity tests, `tests/tcl/linearity.tcl` | 0.06 |
+| DAC layout, `make build/gds/cdac.gds`, the array, the switch bank and cdac in one Magic run with the leaf cells built already | 0.6 |
+| Shield check of the DAC array, `checks/layout` with blocks/cdac.tags | 0.004 |
+| Extraction of the DAC array, `signoff extract signoff/sar_front.toml cdac_array` | 0.03 |
+| Extracted weights, `tclsh benches/weights.tcl build/extracted/cdac_array.spice cdac_array` | 0.002 |
+| Package tests of fie::shield and fie::caparray in Magic, and the shield check's tests, below | 0.13 |
+| Weights tests, `tests/tcl/weights.tcl` | 0.004 |
+| Tests of the extracted linearity study, `tests/tcl/linearity_extracted.tcl` | under 0.001 |
+| Switch bank tests, `tests/magic/cdac_switches.tcl` | 0.19 |
+| DRC, LVS and PEX of cdac in signoff, alone on two cores | 0.35 |
+
+We timed the DAC's steps one after another with `/usr/bin/time`. `make build/gds/cdac_array.gds` took 16.9 s for the array alone on three cores of the eight, and 36 s once the same run drew the switch bank and cdac too, on two cores. The shield suites took 2.35 s for tests/magic/shield.tcl and 1.15 s for tests/magic/caparray.tcl, each in Magic as tests/run starts it, and 4.07 s for tests/layout/layout_shield.py. With only cdac laid out, signoff's DRC took 16 s, LVS 3 s and PEX 2 s on two cores.
 
 ## Smoke decks at schematic level
 
@@ -50,3 +61,15 @@ The decision, kickback and noise benches run with reltol=1e-5 and steps of at mo
 The linearity times come from `signoff sim signoff/sar_front.toml linearity --schematic`, eight runs side by side on eight cores. A sample took 10.2 s on average and a corner 8 s to 11 s, of which ngspice's setup and device evaluation take most. Each fault runs the bench at the three corners but without the samples.
 
 The extracted sar_front keeps the same transistors and adds resistors and capacitors. In a run of 2 us of the decision deck, evaluating the devices took 7.2 s of 9.5 s and the matrix 1.1 s, so we expect the extracted netlist to cost about 1.2 to 1.5 times as much, which puts the three benches near 70 to 85 core-minutes. That is more than CI has on two cores beside the tests, so the noise bench's S-curve has to become cheaper again before the extracted sar_front runs in CI. The linearity bench simulates the 2176 unit capacitors of both arrays and their switches, and extraction will add a resistor and a few capacitors for each unit's feed. We expect that to cost at most twice the schematic's time, 15 core-minutes for the three corners and the 40 samples.
+
+## Studies outside CI
+
+The linearity study on the extracted array runs the linearity bench again on the run folders of a schematic run, with the extracted cdac_array in place of the schematic's. The excursion case runs two conversions of sar_front at three corners. Neither is part of `make ci`.
+
+| Study | Runs | Wall time |
+|---|---|---|
+| linearity with the extracted cdac_array, tt, ss, ff and 40 samples at tt | 43, four side by side on four cores | 238.5 s |
+| the schematic run it starts from, `signoff sim signoff/sar_front.toml linearity --schematic -j 4` | 43, four side by side on four cores | 184.6 s |
+| excursion, `signoff sim benches/excursion.toml excursion --schematic` | 3, side by side on three cores | 255 s |
+
+Each switch of the DAC is one kit device with m set to its fingers. When the schematic repeated an instance a finger, the 512 group alone had 87 switch devices, and a linearity run took about 39 s against 17 s now.

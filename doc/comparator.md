@@ -19,6 +19,8 @@ Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic --c
 | kickback.left_neg_lsb, left after -3.0 V | | 0.0071 | 0.052 | 0.017 |
 | kickback.model_ratio | 0.67 to 1.5 | 10.3 | 10.2 | 10.1 |
 
+The DAC's parked switches grew later against the bottom-plate kick (doc/sizing.md), and the SAR logic now releases the groups a cycle after SAMPLE rises. In `signoff run signoff/sar_front.toml` with those changes, kickback.kick_lsb is 0.591, 0.574 and 0.593 LSB at tt, ss and ff, and its model ratio 8.3, 8.0 and 8.3, since the stiffer switches hold more of the big groups' plates still under the spike. The noise figure at tt comes out at 150.1 uV, an S-curve of 12 decisions a point. The other figures of the table came out the same.
+
 The decision row passes on the schematic with more than half of its limit to spare, and the decision time meets the plan's budget of about 150 ns. The kickback row does not pass, as its section explains. All these rows stay open until sar_front is drawn and extracted.
 
 ## Decision time

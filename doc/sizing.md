@@ -19,7 +19,19 @@ We pick the unit capacitor from a behavioural Monte Carlo of both arrays. Each g
 
 The mean DNL at the 512 transition comes from the feed budget of 0.4 fF a group, and it takes most of the yield. A unit of 2.5 um fails 11 samples of 866 and stops there.
 
-The bottom-plate drivers are the drawn finger leaves, a 2.0/0.5 um PMOS to VREF, a 1.0/0.6 um NMOS to VSS and a 1.0/0.6 um transmission gate to VCM. One finger of each settles every group to a quarter LSB inside t_dac at ss and 125 C, except that the 512 group takes two fingers in its VCM gate. The PMOS wells sit on VREF, so VDD carries none of the DAC charge.
+The bottom-plate drivers are the drawn finger leaves, a 2.0/0.5 um PMOS to VREF, a 1.0/0.6 um NMOS to VSS and a 1.0/0.6 um transmission gate to VCM. For settling alone one finger of each would do, except that the 512 group takes two fingers in its VCM gate. The PMOS wells sit on VREF, so VDD carries none of the DAC charge.
+
+Settling is not what sizes the VREF and VSS switches, though. Once a group has moved, it stays parked on its rail while the later groups move, and every later move steps the top plate. The step reaches the parked plate through the group's own capacitance, and the plate follows it until its switch pulls it back. With one finger in every switch, the parked 512 plate went 0.30 V below VSS at tt, and its switches saw about 3.6 V. The excursion is roughly the top plate's step times the ratio of the parked plate's time constant to the moving plate's edge, so more fingers alone don't help when the moving switch grows too. We fix it in three parts.
+
+| Part | Size | Reason |
+|---|---|---|
+| Parked switches | fingers in proportion to the group, so that Ron·C of a group is at most cdac_park_tau = 0.5 ns at ss, 51 VREF and 36 VSS fingers for the 512 group | a stiff parked plate |
+| Turn-on edge | an always-on 1.0/20 um device at the rail end of the decode stack that turns a VREF or VSS switch on | the moving plate takes tens of ns, while the 512 group still settles in 138 ns at ss against the 200 ns of t_dac (tests/tcl/sizing_cdac.tcl, case step_512_settles) |
+| Turn-off devices | one finger for every four switch fingers, cdac_fanout | the switch is off before the VCM gate opens at the reset |
+
+The always-on device has its gate on a rail, so the slow edge costs no gate charge a cycle. With a single turn-off finger, the 512 group's VREF switch and its VCM gate were both on for a moment at the reset and drew about 1.4 pC more from VREF in the step deck of the sizing tests. The SAR logic holds the groups parked for a cycle after SAMPLE rises, so that the stiff parked switches, not the floating plates, take the top plate's step to the new input.
+
+The excursion case, `signoff sim benches/excursion.toml excursion --schematic`, runs a conversion of +2.9 V and one of -2.9 V through sar_front and prints each plate's largest excursion past its rail. During the conversions the worst is 39 mV, the 512 group at ss, against 296 mV before. The track start and the reset are still a miss. There the groups of 64 to 512 units go 113 mV to 133 mV past their rail at tt, ss and ff, the redundant 64 group up to 433 mV, and the 1-unit and 2-unit groups about 210 mV, since a switch turning off puts its charge on a plate of one or two units before the VCM gate opens.
 
 ## Bootstrapped switch
 
@@ -61,9 +73,9 @@ The noise equation leaves out the latch's own noise, which the preamp gain divid
 | Part | Current |
 |---|---|
 | DAC, from VREF | 1.21 uA |
-| DAC decode | 0.15 uA |
+| DAC decode | 0.45 uA |
 | Comparator and bias | 0.90 uA |
 | Both switches | 0.58 uA |
-| Total | 2.84 uA, against the 15 uA row |
+| Total | 3.14 uA, against the 15 uA row |
 
 The DAC current is the charge that VREF delivers over 64 conversions of a full-scale sine at 31/64 of fs, with the reset to VCM at the end of each conversion. The two arrays move in opposite directions, so the charges that VCM gives and takes cancel at every step.
