@@ -49,7 +49,7 @@ or run that now covers it. Where that part does not exist yet, the entry says
        levels come from bisection.
      - The faults unit_512_both and unit_512_one_side, both caught by the
        dnl row in `signoff run` on the schematic. The one-sided drop gives
-       0.5004 LSB, 0.5101 LSB and 0.5091 LSB at tt, ss and ff, so it is
+       0.5047 LSB, 0.5105 LSB and 0.5094 LSB at tt, ss and ff, so it is
        caught by a thin margin and may escape on the extracted arrays
        (doc/linearity.md). tests/tcl/linearity.tcl works both weight
        tables by hand, cases loop/unit_512_both and loop/unit_512_one_side,

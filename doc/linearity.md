@@ -63,9 +63,9 @@ A group of n units holds the share w = n·Cu/Ct, and Ct holds the group too, so 
 | Fault | Patch | \|DNL\| at tt, ss, ff (LSB) |
 |---|---|---|
 | unit_512_both | the sizes table's 512 group becomes 511, which builds both arrays, and the decoder keeps 512 | 0.995 to 1.000 |
-| unit_512_one_side | the top-level netlist script writes a cdac_short with 511 units in the 512 group after sar_front, and cdac_p alone uses it | 0.5004, 0.5101, 0.5091 |
+| unit_512_one_side | the top-level netlist script writes a copy of the DAC, its subcircuits named with _short, with 511 units in the 512 group after sar_front, and cdac_p alone uses it | 0.5047, 0.5105, 0.5094 |
 
-Both fail the dnl row at every corner, and `signoff run` catches both. The test case decoder/fault_leaves_decoder applies the first patch to a copy of the repository and shows the decoder's weights unchanged. The second fault's figures come from `signoff sim signoff/sar_front.toml linearity --schematic --corner C` in a patched copy. The one-sided drop halves the error at the 512 transition, so it lands right at the limit and is caught only by the arrays' own small systematic error on top of it, 0.4 thousandths of an LSB at tt. Over the 40 samples at tt its DNL runs from 0.34 to 0.61 LSB and 23 of 40 samples pass. Once the extracted arrays carry their feed coupling, whose mean DNL at the 512 transition the sizing puts at −0.27 LSB, this fault may land on either side of the limit, and an escape will be listed as a miss.
+Both fail the dnl row at every corner, and `signoff run` catches both. The test case decoder/fault_leaves_decoder applies the first patch to a copy of the repository and shows the decoder's weights unchanged. The second fault's figures come from the fault's own run in `signoff run signoff/sar_front.toml --only faults`, on the commit that lays out the DAC with its larger switches. An earlier netlist with single-finger switches gave 0.5004, 0.5101 and 0.5091 LSB. The one-sided drop halves the error at the 512 transition, so it lands right at the limit and is caught only by the arrays' own small systematic error on top of it, 0.4 thousandths of an LSB at tt. Over the 40 samples at tt its DNL runs from 0.34 to 0.61 LSB and 23 of 40 samples pass. Once the extracted arrays carry their feed coupling, whose mean DNL at the 512 transition the sizing puts at −0.27 LSB, this fault may land on either side of the limit, and an escape will be listed as a miss.
 
 ## Run time
 
