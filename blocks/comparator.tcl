@@ -458,16 +458,16 @@ proc comparator::cells {output sizes} {
     # Pair, tail mirror and clock switch, each in its own ring
     fie::pair cmp_pair -dev hvn -w [dict get $sizes cmp_pair_w] -l [dict get $sizes cmp_nfinger_l] \
         -nf 1 -style ABAB -dummies 1 -dir $output
-    fie::ring cmp_pair -type ptap -width 1 -net VSS -dir $output
+    fie::ring cmp_pair -type ptap -width 0.5 -net VSS -dir $output
     fie::mirror cmp_mirror -dev hvn -w [dict get $sizes cmp_nfinger_w] -l [dict get $sizes cmp_nfinger_l] \
         -ratio [list 1 [expr {int(round($ratio))}]] -style centroid -dir $output
-    fie::ring cmp_mirror -type ptap -width 1 -net VSS -dir $output
+    fie::ring cmp_mirror -type ptap -width 0.5 -net VSS -dir $output
 
     fie::new_cell cmp_clock
     leaf::place $nleaf 0 0
     leaf::abutment_box 0 0 0.98 2.0
     fie::save_cell comparator cmp_clock $output blocks/comparator.tcl
-    fie::ring cmp_clock -type ptap -width 1 -net VSS -dir $output
+    fie::ring cmp_clock -type ptap -width 0.5 -net VSS -dir $output
 
     leaf::cmim cmp_cint -w $side -l $side -dir $output
     return [list $nleaf $pleaf]

@@ -37,13 +37,16 @@ proc fie::caparray {name args} {
         -weights   weights                  {}
         -pattern   {choice centroid rows}   centroid
         -dummyring {choice 0 1}             1
-        -ports     names                    {}
+        -ports     {optional names}         {}
         -dir       dir                      .
     } option
     check_value fie::caparray "the cell name" name $name
     set weights $option(-weights)
     set count [llength $weights]
     set ports $option(-ports)
+    if {$ports eq ""} {
+        set ports [caparray_ports $count]
+    }
     if {[llength $ports] != $count} {
         fail fie::caparray "-ports wants one name for each of the $count weights, got \"$ports\""
     }
@@ -59,6 +62,9 @@ proc fie::caparray {name args} {
         fail fie::caparray "-unit $name would be replaced by the array"
     }
     set unit [caparray_unit $option(-unit)]
+    foreach via {via_m2m3 via_m3m4 via_m4m5 via_m5m6} {
+        require_leaf fie::caparray $via "via leaf"
+    }
 
     # Plan
     if {$option(-pattern) eq "centroid"} {
@@ -79,6 +85,17 @@ proc fie::caparray {name args} {
         fail fie::caparray $message
     }
     return [save_cell fie::caparray $name $option(-dir) fie::caparray]
+}
+
+# Without -ports the groups are named by their place from the end of the
+# weight list, B0 for the last group up to B11 for the first of twelve, so
+# that a list written largest first numbers its bits as a DAC does.
+proc fie::caparray_ports {count} {
+    set ports {}
+    for {set group [expr {$count - 1}]} {$group >= 0} {incr group -1} {
+        lappend ports B$group
+    }
+    return $ports
 }
 
 # Unit

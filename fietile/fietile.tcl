@@ -4,6 +4,13 @@ namespace eval fie {
     variable kit ihp-sg13g2
     variable grid 0.005
     variable metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+
+    # The kit's names of Magic's metal1 to metal7
+    variable metal_names {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+
+    # The kit's devices that fietile has finger leaves for, each with the
+    # short form that names its leaves
+    variable devices {sg13_hv_nmos hvn sg13_hv_pmos hvp}
 }
 
 proc fie::fail {command message} {
@@ -20,15 +27,22 @@ proc fie::loaded_kit {} {
 # Option parsing
 
 # Every command passes its own arguments and a spec of {option kind default}
-# triples. A default of {} makes the option required. -kit is added to every
-# command and defaults to the technology that Magic has loaded.
+# triples. A default of {} makes the option required, unless the kind is
+# {optional KIND}, which leaves the option empty when it is not given. -kit
+# is added to every command and defaults to the technology that Magic has
+# loaded.
 proc fie::options {command arguments spec arrayName} {
     upvar 1 $arrayName option
     array unset option
 
     set kinds [dict create]
     set given [dict create]
+    set optional [dict create]
     foreach {name kind default} $spec {
+        if {[lindex $kind 0] eq "optional"} {
+            set kind [lrange $kind 1 end]
+            dict set optional $name 1
+        }
         dict set kinds $name $kind
         set option($name) $default
     }
@@ -50,6 +64,9 @@ proc fie::options {command arguments spec arrayName} {
 
     foreach name [dict keys $kinds] {
         if {$option($name) eq "" && ![dict exists $given $name]} {
+            if {[dict exists $optional $name]} {
+                continue
+            }
             fail $command "option $name is required"
         }
         set option($name) [check_value $command $name [dict get $kinds $name] $option($name)]
@@ -61,6 +78,8 @@ proc fie::check_value {command name kind value} {
     variable kit
     variable grid
     variable metals
+    variable metal_names
+    variable devices
 
     switch -- [lindex $kind 0] {
         length {
@@ -112,10 +131,23 @@ proc fie::check_value {command name kind value} {
             return $value
         }
         layer {
-            if {$value ni $metals} {
-                fail $command "$name wants one of [join $metals {, }], got \"$value\""
+            foreach magic $metals kit_name $metal_names {
+                if {[string tolower $value] in [list $magic [string tolower $kit_name]]} {
+                    return $magic
+                }
             }
-            return $value
+            fail $command "$name wants one of [join $metal_names {, }] or Magic's [lindex $metals 0] to [lindex $metals end], got \"$value\""
+        }
+        device {
+            dict for {kit_name short} $devices {
+                if {$value in [list $kit_name $short]} {
+                    return $short
+                }
+            }
+            if {[regexp {^sg13_lv_[np]mos$} $value]} {
+                fail $command "$name $value is a thin-oxide device, and fietile draws [join [dict keys $devices] { and }] only"
+            }
+            fail $command "$name wants one of [join [dict keys $devices] {, }] or the short forms [join [dict values $devices] {, }], got \"$value\""
         }
         name {
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
@@ -154,11 +186,16 @@ proc fie::finger_name {device width length} {
 }
 
 proc fie::size_text {value} {
+    return [string map {. p} [number_text $value]]
+}
+
+# A length in um as a designer writes it, 1.0 or 0.45
+proc fie::number_text {value} {
     set text [string trimright [format %.3f $value] 0]
     if {[string index $text end] eq "."} {
         append text 0
     }
-    return [string map {. p} $text]
+    return $text
 }
 
 # Cells
@@ -275,18 +312,36 @@ proc fie::break_gap {} {
 }
 
 # A leaf counts as drawn when Magic has it loaded or finds its .mag on the
-# cell search path.
-proc fie::require_leaf {command cell what} {
+# cell search path, and one on the path is loaded here. Magic's load of a
+# name it can't find makes a new empty cell, so the path is searched first.
+# how, when given, tells the user how to draw the leaf.
+proc fie::require_leaf {command cell what {how ""}} {
     if {[cellname list exists $cell] ne "0"} {
         return
     }
     set folders [path search]
     foreach folder $folders {
         if {[file exists [file join $folder $cell.mag]]} {
+            load $cell
             return
         }
     }
-    fail $command "the $what $cell is not drawn, it is neither loaded nor on Magic's cell path ($folders)"
+    set message "the $what $cell is not drawn, it is neither loaded nor on Magic's cell path ($folders)"
+    if {$how ne ""} {
+        append message ", $how"
+    }
+    fail $command $message
+}
+
+# The finger leaf of a device and size, with the command that draws it
+# when it is missing
+proc fie::require_finger {command device width length} {
+    set finger [finger_name $device $width $length]
+    set w [number_text $width]
+    set l [number_text $length]
+    require_leaf $command $finger "finger leaf" \
+        "draw it with \"leaf::finger $finger -dev $device -w $w -l $l\" from leaf/draw.tcl, or add it to the leaf table there"
+    return $finger
 }
 
 # Pitch and height of a finger leaf, the height of its column centres and

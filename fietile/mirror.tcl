@@ -11,11 +11,14 @@
 # each device's pairs together to keep the breaks few. The interdigit style
 # spreads each device evenly along the row, taking at each place the device
 # that is furthest behind its share.
+#
+# Without -w and -l the mirror takes the 1.0/0.6 um finger, the comparator's
+# own, whose length keeps the gate within the oxide rating of sg13_hv_nmos.
 proc fie::mirror {name args} {
     options fie::mirror $args {
-        -dev     {choice hvn hvp}              {}
-        -w       length                        {}
-        -l       length                        {}
+        -dev     device                        {}
+        -w       length                        1.0
+        -l       length                        0.6
         -ratio   weights                       {}
         -style   {choice centroid interdigit}  centroid
         -dummies count                         1
@@ -41,7 +44,7 @@ proc fie::mirror {name args} {
     }
 
     # Order and breaks
-    set finger [finger_name $option(-dev) $option(-w) $option(-l)]
+    set finger [require_finger fie::mirror $option(-dev) $option(-w) $option(-l)]
     set geometry [finger_geometry fie::mirror $finger]
     set pitch [dict get $geometry pitch]
     if {$option(-style) eq "centroid"} {

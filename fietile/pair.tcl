@@ -16,7 +16,7 @@ namespace eval fie {
 proc fie::pair {name args} {
     variable pair_units
     options fie::pair $args {
-        -dev     {choice hvn hvp}        {}
+        -dev     device                  {}
         -w       length                  {}
         -l       length                  {}
         -nf      count                   2
@@ -40,7 +40,7 @@ proc fie::pair {name args} {
     }
 
     # Plan
-    set finger [finger_name $option(-dev) $option(-w) $option(-l)]
+    set finger [require_finger fie::pair $option(-dev) $option(-w) $option(-l)]
     set geometry [finger_geometry fie::pair $finger]
     set breaks [symmetric_breaks $order [row_breaks $order]]
     set plan [row_plan $order $breaks $option(-dummies) [dict get $geometry pitch] {A DA B DB}]

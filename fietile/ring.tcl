@@ -1,29 +1,24 @@
 # Tap rings
 
-# A ring is a closed band of tap tiles, -width tiles wide, that keeps at
-# least one tile clear of the cell's box on every side. The box is the
-# cell's abutment box when it has one, as leaf::check reads it, and its
-# bounding box otherwise. A side whose box is not a whole number of tiles
+# A ring is a closed band of tap tiles, -width um wide, that keeps at
+# least one tile clear of the cell's box on every side, so the width is a
+# whole number of tiles. The box is the cell's abutment box when it has
+# one, as leaf::check reads it, and its bounding box otherwise. A side whose box is not a whole number of tiles
 # splits the slack between its two ends.
 proc fie::ring {cell args} {
     check_value fie::ring "the cell" name $cell
     options fie::ring $args [list \
         -type  {choice ptap ntap} {} \
-        -width count              {} \
+        -width length             {} \
         -name  name               ${cell}_ring \
         -net   name               B \
         -dir   dir                . \
     ] option
     set type $option(-type)
-    set width $option(-width)
     set name $option(-name)
     set strip ${type}_strip
-    if {[cellname list exists $cell] eq "0"} {
-        fail fie::ring "the cell $cell is not drawn yet"
-    }
-    if {[cellname list exists $strip] eq "0"} {
-        fail fie::ring "the tap $strip is not drawn yet"
-    }
+    require_leaf fie::ring $cell cell
+    require_leaf fie::ring $strip tap
     if {$name in [list $cell $strip]} {
         fail fie::ring "-name $name would replace the cell of that name"
     }
@@ -34,6 +29,18 @@ proc fie::ring {cell args} {
     set box [ring_box $cell]
     lassign [ring_box $strip] sx1 sy1 sx2 sy2
     set tile [expr {$sx2 - $sx1}]
+
+    # Width in tiles
+    set tiles [expr {$option(-width) / $tile}]
+    set width [expr {int(round($tiles))}]
+    if {abs($tiles - $width) > 1e-6 || $width < 1} {
+        units $previous
+        set lower [expr {int(floor($tiles + 1e-6))}]
+        set nearest [lmap count [list $lower [expr {$lower + 1}]] {
+            expr {$count >= 1 ? [number_text [expr {$count * $tile}]] : [continue]}
+        }]
+        fail fie::ring "-width [number_text $option(-width)] um is not a whole number of the [number_text $tile] um $type tiles, the nearest widths it makes are [join $nearest { and }] um"
+    }
 
     # Tile grid
     lassign $box x1 y1 x2 y2

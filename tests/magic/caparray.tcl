@@ -1,34 +1,9 @@
 source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] .. readback.tcl]
 source leaf/draw.tcl
 
 proc files_in {folder} {
     lsort [glob -nocomplain -tails -directory $folder *]
-}
-
-proc mag_lines {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    return $lines
-}
-
-# Units of a drawn array, in microns: the name of each use of the unit
-# leaf and its origin.
-proc array_units {file unit} {
-    set scale 0.01
-    set units {}
-    set name ""
-    foreach line [mag_lines $file] {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^use (\S+) +(\S+)} $line -> cell use]} {
-            set name [expr {$cell eq $unit ? $use : ""}]
-        } elseif {[regexp {^transform \S+ \S+ (\S+) \S+ \S+ (\S+)$} $line -> x y] && $name ne ""} {
-            lappend units $name [expr {$x * $scale}] [expr {$y * $scale}]
-            set name ""
-        }
-    }
-    return $units
 }
 
 proc mag_ports {file} {
@@ -43,16 +18,6 @@ proc mag_ports {file} {
         }
     }
     return [lmap port [lsort -integer -index 0 $ports] {lindex $port 1}]
-}
-
-# Units of each group, by the use names that fie::caparray gives them
-proc group_units {units} {
-    set groups [dict create]
-    foreach {name x y} $units {
-        regexp {^(.*)_\d+$} $name -> group
-        dict lappend groups $group [list $x $y]
-    }
-    return $groups
 }
 
 # The active units' centre and pitch, and each group's centroid offset from
@@ -106,55 +71,24 @@ proc off_centre {offsets} {
     return $far
 }
 
-proc counts {units} {
-    set counts [dict create]
-    dict for {group places} [group_units $units] {
-        dict set counts $group [llength $places]
-    }
-    return [lsort -stride 2 -index 0 -dictionary $counts]
-}
-
-# Whether the dummies fill exactly the ring of places around the active
-# units, one pitch out on every side
-proc ring_complete {units} {
-    set active {}
-    set dummies {}
-    foreach {name x y} $units {
-        if {[string match dummy_* $name]} {
-            lappend dummies [format "%.3f %.3f" $x $y]
-        } else {
-            lappend active [list $x $y]
-        }
-    }
-    set xs [lsort -real -unique [lmap place $active {lindex $place 0}]]
-    set ys [lsort -real -unique [lmap place $active {lindex $place 1}]]
-    set all_xs [lsort -real -unique [lmap place $dummies {lindex $place 0}]]
-    set all_ys [lsort -real -unique [lmap place $dummies {lindex $place 1}]]
-    if {[llength $all_xs] < 2 || [llength $all_ys] < 2} {
-        return "[llength $dummies] dummies"
-    }
-    set pitch_x [expr {[lindex $all_xs 1] - [lindex $all_xs 0]}]
-    set pitch_y [expr {[lindex $all_ys 1] - [lindex $all_ys 0]}]
-    set left [expr {[lindex $xs 0] - $pitch_x}]
-    set right [expr {[lindex $xs end] + $pitch_x}]
-    set bottom [expr {[lindex $ys 0] - $pitch_y}]
-    set top [expr {[lindex $ys end] + $pitch_y}]
-    set expected {}
-    foreach x [concat $left $xs $right] {
-        foreach y [concat $bottom $ys $top] {
-            if {$x == $left || $x == $right || $y == $bottom || $y == $top} {
-                lappend expected [format "%.3f %.3f" $x $y]
-            }
-        }
-    }
-    expr {[lsort $dummies] eq [lsort $expected] ? "complete" : "[llength $dummies] dummies, [llength $expected] places in the ring"}
-}
-
 set folder [harness::temporary_folder]
 set leaves [harness::temporary_folder]
-foreach name {cu_cmim via_m2m3 via_m3m4 via_m4m5 via_m5m6} {
+proc draw_leaf {name} {
+    global leaves
     set options [lassign [dict get $leaf::cells $name] draw]
     $draw $name {*}$options -dir $leaves
+}
+
+# The via leaves are drawn only after the array has been refused for
+# their lack.
+draw_leaf cu_cmim
+set before_vias [harness::temporary_folder]
+harness::refuses refuses/via_missing {
+    fie::caparray bad -unit cu_cmim -weights {1 2} -ports {A B} -dir $before_vias
+} {fie::caparray: the via leaf via_m2m3 is not drawn, it is neither loaded nor on Magic's cell path*}
+harness::case refuses/via_missing/nothing_written {files_in $before_vias} {}
+foreach name {via_m2m3 via_m3m4 via_m4m5 via_m5m6} {
+    draw_leaf $name
 }
 
 set sar_weights {1 2 4 8 16 32 64 64 128 256 512 1}
@@ -164,7 +98,7 @@ set sar_ports {B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 VCM}
 
 set file [fie::caparray sar -unit cu_cmim -weights $sar_weights -ports $sar_ports -dir $folder]
 set units [array_units $file cu_cmim]
-harness::case sar/unit_counts {counts $units} \
+harness::case sar/unit_counts {array_counts $units} \
     {B0 1 B1 2 B2 4 B3 8 B4 16 B5 32 B6 64 B7 64 B8 128 B9 256 B10 512 dummy 136 VCM 1}
 harness::case sar/centroids {off_centre [centroid_offsets $units]} {}
 harness::case sar/dummy_ring {ring_complete $units} complete
@@ -212,20 +146,26 @@ foreach {case weights} {
     foreach port $ports weight $weights {
         lappend expected $port $weight
     }
-    harness::case small/$case/counts {dict remove [counts $units] dummy} [lsort -stride 2 -index 0 -dictionary $expected]
+    harness::case small/$case/counts {dict remove [array_counts $units] dummy} [lsort -stride 2 -index 0 -dictionary $expected]
     harness::case small/$case/centroids {off_centre [centroid_offsets $units]} {}
     harness::case small/$case/dummy_ring {ring_complete $units} complete
 }
 
 harness::case rows/counts {
     set file [fie::caparray rows -unit cu_cmim -weights {1 2 4 8 1} -ports {A B C D E} -pattern rows -dir $folder]
-    dict remove [counts [array_units $file cu_cmim]] dummy
+    dict remove [array_counts [array_units $file cu_cmim]] dummy
 } {A 1 B 2 C 4 D 8 E 1}
 
 harness::case no_ring {
     set file [fie::caparray bare -unit cu_cmim -weights {2 2} -ports {A B} -dummyring 0 -dir $folder]
-    list [counts [array_units $file cu_cmim]] [mag_ports $file]
+    list [array_counts [array_units $file cu_cmim]] [mag_ports $file]
 } {{A 2 B 2} {TOP A B}}
+
+# Without -ports the groups are named from the end of the weight list.
+harness::case default_ports {
+    set file [fie::caparray named -unit cu_cmim -weights {4 2 1 1} -dir $folder]
+    list [dict remove [array_counts [array_units $file cu_cmim]] dummy] [mag_ports $file]
+} {{B0 1 B1 1 B2 2 B3 4} {TOP B3 B2 B1 B0 VSS}}
 
 # Refusals
 

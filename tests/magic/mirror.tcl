@@ -97,6 +97,19 @@ harness::case hvp_mirror {
     list [off_centre $row [leaf_pitch hvp_1p0x0p6]] [shared_drains $row]
 } {{} {}}
 
+# Without -w and -l the mirror takes the 1.0/0.6 um finger.
+harness::case default_finger {
+    set mag [read_mag [fie::mirror default_finger -dev sg13_hv_nmos -ratio {1 4} -dir $folder]]
+    set row [fingers $mag [leaf_pitch hvn_1p0x0p6]]
+    list [lsort -unique [lmap use [dict get $mag uses] {dict get $use cell}]] [counts $row] \
+        [off_centre $row [leaf_pitch hvn_1p0x0p6]]
+} {hvn_1p0x0p6 {dummy 2 out1 4 ref 1} {}}
+
+harness::case default_finger_pmos {
+    set mag [read_mag [fie::mirror default_pmos -dev sg13_hv_pmos -ratio {1 2} -dir $folder]]
+    lsort -unique [lmap use [dict get $mag uses] {dict get $use cell}]
+} hvp_1p0x0p6
+
 # Interdigitation
 
 foreach {case ratio expected} {
@@ -181,7 +194,15 @@ refuses_cleanly centroid_out_of_reach {
 
 refuses_cleanly leaf_not_drawn {
     fie::mirror bad -dev hvp -w 1.0 -l 0.45 -ratio {1 2} -dir $empty
-} {fie::mirror: the finger leaf hvp_1p0x0p45 is not drawn, it is neither loaded nor on Magic's cell path*}
+} {fie::mirror: the finger leaf hvp_1p0x0p45 is not drawn, it is neither loaded nor on Magic's cell path (*), draw it with "leaf::finger hvp_1p0x0p45 -dev hvp -w 1.0 -l 0.45" from leaf/draw.tcl, or add it to the leaf table there}
+
+refuses_cleanly default_length_only {
+    fie::mirror bad -dev hvn -l 0.45 -ratio {1 2} -dir $empty
+} {fie::mirror: the finger leaf hvn_1p0x0p45 is not drawn*}
+
+refuses_cleanly device_other {
+    fie::mirror bad -dev nmos -ratio {1 2} -dir $empty
+} {fie::mirror: -dev wants one of sg13_hv_nmos, sg13_hv_pmos or the short forms hvn, hvp, got "nmos"}
 
 # A leaf that is loaded but on no path is drawn as well.
 harness::case leaf_loaded {

@@ -150,7 +150,7 @@ refuses_cleanly via_span {
 
 refuses_cleanly via_layer {
     leaf::via bad -from poly -to metal1 -dir $empty
-} {leaf::via: -from wants one of metal1, metal2, metal3, metal4, metal5, metal6, metal7, got "poly"}
+} {leaf::via: -from wants one of Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 or Magic's metal1 to metal7, got "poly"}
 
 # Parser kinds
 

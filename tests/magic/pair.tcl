@@ -100,6 +100,14 @@ harness::case hvp_pair {
     list [active_order $row] [shared_drains $row]
 } {{A A B B} {}}
 
+# The kit's device names draw the same leaves as the short forms, and a
+# whole number finds the finger of that size.
+harness::case kit_device_names {
+    set nmos [read_mag [fie::pair kit_n -dev sg13_hv_nmos -w 2 -l 0.5 -dir $folder]]
+    set pmos [read_mag [fie::pair kit_p -dev sg13_hv_pmos -w 1.0 -l 0.60 -dir $folder]]
+    lmap mag [list $nmos $pmos] {lsort -unique [lmap use [dict get $mag uses] {dict get $use cell}]}
+} {hvn_2p0x0p5 hvp_1p0x0p6}
+
 # Extraction
 
 # Each finger is one instance of the leaf, and a short between two nets
@@ -152,7 +160,15 @@ refuses_cleanly required_width {
 
 refuses_cleanly device_unknown {
     fie::pair bad -dev nmos -w 2.0 -l 0.5 -dir $empty
-} {fie::pair: -dev wants one of hvn, hvp, got "nmos"}
+} {fie::pair: -dev wants one of sg13_hv_nmos, sg13_hv_pmos or the short forms hvn, hvp, got "nmos"}
+
+refuses_cleanly device_thin_oxide {
+    fie::pair bad -dev sg13_lv_nmos -w 2.0 -l 0.5 -dir $empty
+} {fie::pair: -dev sg13_lv_nmos is a thin-oxide device, and fietile draws sg13_hv_nmos and sg13_hv_pmos only}
+
+refuses_cleanly device_upper_case {
+    fie::pair bad -dev SG13_HV_NMOS -w 2.0 -l 0.5 -dir $empty
+} {fie::pair: -dev wants one of sg13_hv_nmos, sg13_hv_pmos or the short forms hvn, hvp, got "SG13_HV_NMOS"}
 
 refuses_cleanly style_unknown {
     fie::pair bad -dev hvn -w 2.0 -l 0.5 -style ABCD -dir $empty
@@ -188,7 +204,7 @@ refuses_cleanly missing_folder {
 
 refuses_cleanly leaf_not_drawn {
     fie::pair bad -dev hvn -w 3.0 -l 0.5 -dir $empty
-} {fie::pair: the finger leaf hvn_3p0x0p5 is not drawn, it is neither loaded nor on Magic's cell path*}
+} {fie::pair: the finger leaf hvn_3p0x0p5 is not drawn, it is neither loaded nor on Magic's cell path (*), draw it with "leaf::finger hvn_3p0x0p5 -dev hvn -w 3.0 -l 0.5" from leaf/draw.tcl, or add it to the leaf table there}
 
 harness::case leaf_not_drawn/not_loaded {cellname list exists hvn_3p0x0p5} 0
 
@@ -235,7 +251,7 @@ harness::case own_levels/abba_2 {
 harness::case drawn_again_inside_ring {
     load ptap_strip
     pair again -nf 2 -style ABBA
-    fie::ring again -type ptap -width 1 -net VSS -dir $folder
+    fie::ring again -type ptap -width 0.5 -net VSS -dir $folder
     order [fingers [pair again -nf 1 -style ABAB] $pitch]
 } {dummy A B dummy}
 

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] .. readback.tcl]
 source leaf/draw.tcl
 
 proc files_in {folder} {
@@ -22,36 +23,6 @@ proc draw_leaves {folder names} {
     }
 }
 
-proc fixed_box {cell} {
-    load $cell
-    return [property FIXED_BBOX]
-}
-
-proc mag_lines {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    return $lines
-}
-
-# Tiles and placed cells of a drawn .mag, in microns. Magic writes a cell
-# with points off its 0.01 um lambda grid with a magscale line.
-proc mag_uses {file} {
-    set scale 0.01
-    set uses {}
-    set cell ""
-    foreach line [mag_lines $file] {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^use (\S+)} $line -> cell]} {
-        } elseif {[regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> a b c d e f] && $cell ne ""} {
-            lappend uses $cell [list $a $b $d $e] [format %.3f [expr {$c * $scale}]] [format %.3f [expr {$f * $scale}]]
-            set cell ""
-        }
-    }
-    return $uses
-}
-
 proc mag_ports {file} {
     set ports {}
     foreach line [mag_lines $file] {
@@ -60,94 +31,6 @@ proc mag_ports {file} {
         }
     }
     return $ports
-}
-
-# Read the ring of strip back from a drawn cell around box: whether the
-# tiles close around the box (a gap or a corner-only contact leaves it
-# open), whether every tile keeps one tile clear of it, the clearance and
-# the width in tiles on the left, bottom, right and top.
-proc ring_shape {file strip box} {
-    lassign [fixed_box $strip] sx1 sy1 sx2 sy2
-    set tile [expr {$sx2 - $sx1}]
-    lassign $box x1 y1 x2 y2
-
-    set tiles {}
-    foreach {cell orientation x y} [mag_uses $file] {
-        if {$cell eq $strip} {
-            lappend tiles [list $x $y]
-        }
-    }
-    if {[llength $tiles] == 0} {
-        return "no tiles"
-    }
-    set xs [lsort -real [lmap t $tiles {lindex $t 0}]]
-    set ys [lsort -real [lmap t $tiles {lindex $t 1}]]
-    set gx [lindex $xs 0]
-    set gy [lindex $ys 0]
-    set columns [expr {round(([lindex $xs end] - $gx) / $tile) + 1}]
-    set rows [expr {round(([lindex $ys end] - $gy) / $tile) + 1}]
-    set filled [dict create]
-    foreach t $tiles {
-        lassign $t x y
-        dict set filled [expr {round(($x - $gx) / $tile)}],[expr {round(($y - $gy) / $tile)}] 1
-    }
-
-    # Flood fill from the box centre over empty squares, corners included
-    set start [expr {int(floor((($x1 + $x2) / 2 - $gx) / $tile))}],[expr {int(floor((($y1 + $y2) / 2 - $gy) / $tile))}]
-    set state closed
-    set seen [dict create $start 1]
-    set queue [list $start]
-    while {[llength $queue] > 0} {
-        set queue [lassign $queue square]
-        lassign [split $square ,] i j
-        if {$i < 0 || $j < 0 || $i >= $columns || $j >= $rows} {
-            set state open
-            break
-        }
-        foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
-            set next [expr {$i + $di}],[expr {$j + $dj}]
-            if {![dict exists $seen $next] && ![dict exists $filled $next]} {
-                dict set seen $next 1
-                lappend queue $next
-            }
-        }
-    }
-
-    # Clearance to the nearest tile in any direction
-    set clear clear
-    foreach t $tiles {
-        lassign $t x y
-        set dx [expr {max($x1 - ($x + $tile), $x - $x2)}]
-        set dy [expr {max($y1 - ($y + $tile), $y - $y2)}]
-        if {max($dx, $dy) < $tile - 1e-6} {
-            set clear "crowded at $x $y"
-        }
-    }
-
-    # Sides along the box's centre lines
-    set cx [expr {($x1 + $x2) / 2}]
-    set cy [expr {($y1 + $y2) / 2}]
-    set sides {}
-    foreach side {left bottom right top} {
-        set gaps {}
-        foreach t $tiles {
-            lassign $t x y
-            set across_x [expr {$cx >= $x && $cx < $x + $tile}]
-            set across_y [expr {$cy >= $y && $cy < $y + $tile}]
-            switch $side {
-                left   {if {$across_y && $x + $tile <= $x1 + 1e-6} {lappend gaps [expr {$x1 - $x - $tile}]}}
-                right  {if {$across_y && $x >= $x2 - 1e-6} {lappend gaps [expr {$x - $x2}]}}
-                bottom {if {$across_x && $y + $tile <= $y1 + 1e-6} {lappend gaps [expr {$y1 - $y - $tile}]}}
-                top    {if {$across_x && $y >= $y2 - 1e-6} {lappend gaps [expr {$y - $y2}]}}
-            }
-        }
-        if {[llength $gaps] == 0} {
-            lappend sides {none 0}
-        } else {
-            lappend sides [list [format %.3f [tcl::mathfunc::min {*}$gaps]] [llength $gaps]]
-        }
-    }
-    return [list $state $clear {*}$sides]
 }
 
 # A copy of a drawn .mag without the placement named instance.
@@ -196,14 +79,18 @@ set folder [harness::temporary_folder]
 draw_leaves $folder {hvn_2p0x0p5 hvp_1p0x0p6 ptap_strip}
 
 harness::refuses tap_not_drawn {
-    fie::ring hvp_1p0x0p6 -type ntap -width 1 -dir $folder
-} {fie::ring: the tap ntap_strip is not drawn yet}
+    fie::ring hvp_1p0x0p6 -type ntap -width 0.5 -dir $folder
+} {fie::ring: the tap ntap_strip is not drawn, it is neither loaded nor on Magic's cell path (*)}
 
-draw_leaves $folder {ntap_strip}
+# A tap on Magic's path that no one has loaded is loaded by the ring.
+set on_path [harness::temporary_folder]
+draw_leaves $on_path {ntap_strip}
+cellname delete ntap_strip
+addpath $on_path
 
 harness::case ptap_width_1 {
     set before [files_in $folder]
-    set result [fie::ring hvn_2p0x0p5 -type ptap -width 1 -dir $folder]
+    set result [fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -dir $folder]
     list $result [files_added $folder $before]
 } {{hvn_2p0x0p5_ring {hvn_2p0x0p5 ptap}} hvn_2p0x0p5_ring.mag}
 
@@ -232,8 +119,9 @@ harness::case ptap_width_1/port {
 } B
 
 harness::case ntap_width_2_named {
-    fie::ring hvp_1p0x0p6 -type ntap -width 2 -name hvp_guard -net VDD -dir $folder
-} {hvp_guard {hvp_1p0x0p6 ntap}}
+    set loaded [cellname list exists ntap_strip]
+    list $loaded [fie::ring hvp_1p0x0p6 -type ntap -width 1.0 -name hvp_guard -net VDD -dir $folder]
+} {0 {hvp_guard {hvp_1p0x0p6 ntap}}}
 
 harness::case ntap_width_2_named/shape {
     ring_shape $folder/hvp_guard.mag ntap_strip [fixed_box hvp_1p0x0p6]
@@ -249,7 +137,7 @@ harness::case bounding_box_width_3 {
     fie::new_cell plain
     box 0 0 0.995um 1.2um
     paint metal2
-    fie::ring plain -type ptap -width 3 -dir $folder
+    fie::ring plain -type ptap -width 1.5 -dir $folder
 } {plain_ring {plain ptap}}
 
 harness::case bounding_box_width_3/shape {
@@ -267,7 +155,7 @@ proc refuses_cleanly {name body pattern} {
 }
 
 refuses_cleanly unknown_option {
-    fie::ring hvn_2p0x0p5 -type ptap -width 1 -size 2 -dir $empty
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -size 2 -dir $empty
 } {fie::ring: unknown option "-size", expected one of -dir, -kit, -name, -net, -type, -width}
 
 refuses_cleanly missing_value_at_end {
@@ -284,51 +172,63 @@ refuses_cleanly width_required {
 
 refuses_cleanly width_0 {
     fie::ring hvn_2p0x0p5 -type ptap -width 0 -dir $empty
-} {fie::ring: -width wants a whole number of at least 1, got "0"}
+} {fie::ring: -width wants a length in um above 0, got "0"}
 
-refuses_cleanly width_fraction {
-    fie::ring hvn_2p0x0p5 -type ptap -width 1.5 -dir $empty
-} {fie::ring: -width wants a whole number of at least 1, got "1.5"}
+refuses_cleanly width_between_tiles {
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.7 -dir $empty
+} {fie::ring: -width 0.7 um is not a whole number of the 0.5 um ptap tiles, the nearest widths it makes are 0.5 and 1.0 um}
+
+refuses_cleanly width_just_over_tile {
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.505 -dir $empty
+} {fie::ring: -width 0.505 um is not a whole number of the 0.5 um ptap tiles, the nearest widths it makes are 0.5 and 1.0 um}
+
+refuses_cleanly width_under_tile {
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.3 -dir $empty
+} {fie::ring: -width 0.3 um is not a whole number of the 0.5 um ptap tiles, the nearest widths it makes are 0.5 um}
+
+refuses_cleanly width_letters {
+    fie::ring hvn_2p0x0p5 -type ptap -width one -dir $empty
+} {fie::ring: -width wants a length in um above 0, got "one"}
 
 refuses_cleanly type_other {
-    fie::ring hvn_2p0x0p5 -type pwell -width 1 -dir $empty
+    fie::ring hvn_2p0x0p5 -type pwell -width 0.5 -dir $empty
 } {fie::ring: -type wants one of ptap, ntap, got "pwell"}
 
 refuses_cleanly type_required {
-    fie::ring hvn_2p0x0p5 -width 1 -dir $empty
+    fie::ring hvn_2p0x0p5 -width 0.5 -dir $empty
 } {fie::ring: option -type is required}
 
 refuses_cleanly cell_not_drawn {
-    fie::ring hvn_9p0x0p5 -type ptap -width 1 -dir $empty
-} {fie::ring: the cell hvn_9p0x0p5 is not drawn yet}
+    fie::ring hvn_9p0x0p5 -type ptap -width 0.5 -dir $empty
+} {fie::ring: the cell hvn_9p0x0p5 is not drawn, it is neither loaded nor on Magic's cell path (*)}
 
 refuses_cleanly cell_missing {
-    fie::ring -type ptap -width 1 -dir $empty
+    fie::ring -type ptap -width 0.5 -dir $empty
 } {fie::ring: the cell wants letters, digits and _ only, got "-type"}
 
 refuses_cleanly kit_nokit {
-    fie::ring hvn_2p0x0p5 -type ptap -width 1 -kit nokit -dir $empty
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -kit nokit -dir $empty
 } {fie::ring: kit "nokit" is not supported, fietile draws for ihp-sg13g2 only}
 
 refuses_cleanly name_of_cell {
-    fie::ring hvn_2p0x0p5 -type ptap -width 1 -name hvn_2p0x0p5 -dir $empty
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -name hvn_2p0x0p5 -dir $empty
 } {fie::ring: -name hvn_2p0x0p5 would replace the cell of that name}
 
 refuses_cleanly name_of_strip {
-    fie::ring hvn_2p0x0p5 -type ptap -width 1 -name ptap_strip -dir $empty
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -name ptap_strip -dir $empty
 } {fie::ring: -name ptap_strip would replace the cell of that name}
 
 refuses_cleanly net_garbled {
-    fie::ring hvn_2p0x0p5 -type ptap -width 1 -net {V DD} -dir $empty
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -net {V DD} -dir $empty
 } {fie::ring: -net wants letters, digits and _ only, got "V DD"}
 
 refuses_cleanly folder_missing {
-    fie::ring hvn_2p0x0p5 -type ptap -width 1 -dir [file join $empty absent]
+    fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -dir [file join $empty absent]
 } "fie::ring: -dir wants a writable folder, got \"[file join $empty absent]\""
 
 # The NWell of an ntap ring reaches the n diffusion of an hvn finger.
 refuses_cleanly drc_errors {
-    fie::ring hvn_2p0x0p5 -type ntap -width 1 -name hvn_wrong_ring -dir $empty
+    fie::ring hvn_2p0x0p5 -type ntap -width 0.5 -name hvn_wrong_ring -dir $empty
 } {fie::ring: cell hvn_wrong_ring has Magic DRC errors, not written: HV N-Diffusion spacing to N-well < 0.62 (NW.d1)*}
 
 # Layout check on the drawn rings
@@ -348,8 +248,8 @@ harness::case layout_check_wrong_type {
 # fie::ring returns.
 harness::case layout_check_block {
     set tags {}
-    lappend tags [lindex [fie::ring hvn_2p0x0p5 -type ptap -width 1 -dir $gds] 1]
-    lappend tags [lindex [fie::ring hvp_1p0x0p6 -type ntap -width 2 -dir $gds] 1]
+    lappend tags [lindex [fie::ring hvn_2p0x0p5 -type ptap -width 0.5 -dir $gds] 1]
+    lappend tags [lindex [fie::ring hvp_1p0x0p6 -type ntap -width 1.0 -dir $gds] 1]
     fie::new_cell block
     box values 0 0 0 0
     getcell hvn_2p0x0p5_ring child 0 0 parent 0 0

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] .. readback.tcl]
 package require fietile
 
 proc files_in {folder} {
@@ -13,68 +14,6 @@ proc files_added {folder before} {
         }
     }
     return $added
-}
-
-proc mag_lines {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    return $lines
-}
-
-# Paint and labels of a drawn .mag in microns: rects by layer, and labels
-# as {text layer sticky port}, where sticky is 1 for a sticky label and
-# port is the port index, or 0.
-proc mag_read {file} {
-    set scale 0.01
-    set section ""
-    set rects [dict create]
-    set labels {}
-    foreach line [mag_lines $file] {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>$} $line -> section]} {
-        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2] && $section ne "checkpaint"} {
-            dict lappend rects $section [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {$value * $scale}]}]
-        } elseif {[regexp {^rlabel (\S+) (s )?\S+ \S+ \S+ \S+ \S+ (\S+)$} $line -> layer sticky text]} {
-            lappend labels [list $text $layer [expr {$sticky ne ""}] 0]
-        } elseif {[regexp {^port (\d+) } $line -> index]} {
-            lset labels end 3 $index
-        }
-    }
-    return [dict create rects $rects labels $labels]
-}
-
-proc rects_on {mag layer} {
-    if {![dict exists $mag rects $layer]} {
-        return {}
-    }
-    lsort -real -index 1 [lsort -real -index 0 [dict get $mag rects $layer]]
-}
-
-proc labels_on {mag layer} {
-    lmap label [dict get $mag labels] {
-        if {[lindex $label 1] ne $layer} {
-            continue
-        }
-        set label
-    }
-}
-
-# Share of the area of the rectangle route under the rects of one layer,
-# which Magic writes as tiles that never overlap.
-proc cover {route rects} {
-    lassign $route x1 y1 x2 y2
-    set covered 0.0
-    foreach rect $rects {
-        lassign $rect a1 b1 a2 b2
-        set across [expr {min($x2, $a2) - max($x1, $a1)}]
-        set up [expr {min($y2, $b2) - max($y1, $b1)}]
-        if {$across > 0 && $up > 0} {
-            set covered [expr {$covered + $across * $up}]
-        }
-    }
-    format %.3f [expr {$covered / (($x2 - $x1) * ($y2 - $y1))}]
 }
 
 # Everything that the cell holds, as Magic writes its selection. The
@@ -139,6 +78,18 @@ harness::case over {
 } {{over_demo {B10 shield metal5 metal4}} over_demo.mag}
 
 set mag [mag_read $folder/over_demo.mag]
+
+# The kit's layer names in any case draw the same shield.
+route_cell kit_names metal4 B10
+harness::case kit_layer_names {
+    fie::shield B10 -layer METAL5 -over Metal4 -cell kit_names -dir $folder
+    rects_on [mag_read $folder/kit_names.mag] metal5
+} {{0.000 0.000 10.000 0.200}}
+
+route_cell top_names metal4 B10
+harness::case kit_layer_names_top {
+    fie::shield B10 -layer TopMetal1 -over metal4 -cell top_names -dir $folder
+} {top_names {B10 shield metal6 metal4}}
 
 harness::case over/layer {
     rects_on $mag metal5
@@ -351,11 +302,15 @@ refuses_cleanly over_required source {
 
 refuses_cleanly layer_poly source {
     fie::shield B10 -layer poly -over metal4 -cell source -dir $empty
-} {fie::shield: -layer wants one of metal1, metal2, metal3, metal4, metal5, metal6, metal7, got "poly"}
+} {fie::shield: -layer wants one of Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 or Magic's metal1 to metal7, got "poly"}
 
 refuses_cleanly over_metal8 source {
     fie::shield B10 -layer metal5 -over metal8 -cell source -dir $empty
-} {fie::shield: -over wants one of metal1, metal2, metal3, metal4, metal5, metal6, metal7, got "metal8"}
+} {fie::shield: -over wants one of Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 or Magic's metal1 to metal7, got "metal8"}
+
+refuses_cleanly over_topmetal3 source {
+    fie::shield B10 -layer metal5 -over TopMetal3 -cell source -dir $empty
+} {fie::shield: -over wants one of Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 or Magic's metal1 to metal7, got "TopMetal3"}
 
 refuses_cleanly kit_nokit source {
     fie::shield B10 -layer metal5 -over metal4 -cell source -kit nokit -dir $empty

@@ -2,7 +2,7 @@
 
 fietile is a Magic Tcl package for the IHP SG13G2 process that tiles a few leaf cells, drawn by our own paint code, into matched analog structures: device pairs, current mirrors, capacitor arrays, guard rings and shields. Its first user is sar_front, the front end of a 10-bit charge-redistribution SAR ADC running at 100 kS/s from 3.3 V on thick-oxide devices. sar_front holds two bootstrapped sampling switches, the two capacitor DACs and a two-stage dynamic comparator. The SAR logic is not part of the block and lives in the testbenches.
 
-Today the repository holds the package's option handling, its commands fie::pair, fie::mirror, fie::ring, fie::caparray and fie::shield, the leaf cells, the comparator's layout with its ring check, the capacitor DAC, its array and switch bank, laid out with its shield check, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, the linearity bench of the two DACs with its Monte Carlo samples, and the sign-off configuration with every row of the specification still open. doc/sizing.md explains the sizes, doc/comparator.md the comparator's benches and their results, doc/linearity.md the linearity bench and its results, and doc/cdac.md the DAC array's layout, its extracted weights and the linearity study on them. What is not built yet is listed in signoff/pending.
+Today the repository holds the package with its commands fie::pair, fie::mirror, fie::ring, fie::caparray and fie::shield, the leaf cells, the comparator's layout with its ring check, the capacitor DAC, its array and switch bank, laid out with its shield check, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, the linearity bench of the two DACs with its Monte Carlo samples, and the sign-off configuration with every row of the specification still open. doc/package.md describes the package's commands, doc/sizing.md explains the sizes, doc/comparator.md the comparator's benches and their results, doc/linearity.md the linearity bench and its results, and doc/cdac.md the DAC array's layout, its extracted weights and the linearity study on them. What is not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -12,6 +12,31 @@ Two commands build and check everything from source:
     make ci               # the tests, then the whole sign-off, then the open items
 
 `make views` runs the sizing script and writes the schematics from its table into build/views, and `make models` compiles the SAR logic model. `make test` runs the tests alone and ends with a line `N passed, N failed`. `make layout` runs our own layout check, the rings of the comparator that blocks/comparator.tags names and the shields of the DAC array that blocks/cdac.tags names. `make drc`, `make lvs` and `make pex` run one group of the sign-off. After a change to leaf/draw.tcl, the sizing script or a schematic template, `make update` rewrites the committed generated views (leaf cells, sizes table and schematics).
+
+## Using the package
+
+A designer loads fietile into Magic, puts the drawn leaf cells on Magic's cell path, and writes a few lines. With the repository cloned to ~/fietile:
+
+    export TCLLIBPATH=$HOME/fietile/fietile
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+    package require fietile
+    addpath $HOME/fietile/leaf
+    fie::pair cmp_in -dev sg13_hv_nmos -w 2.0 -l 0.5 -nf 4 -style ABBA -dummies 2
+    fie::mirror cmp_tail -dev sg13_hv_nmos -ratio {1 4} -style centroid
+    fie::caparray cdac_p -unit cu_cmim -weights {512 256 128 64 64 32 16 8 4 2 1 1} -pattern centroid -dummyring 1
+    fie::ring cmp_core -type ptap -width 1.0
+    fie::shield vtop_p -layer Metal2 -over Metal3
+
+| Call | Draws |
+|---|---|
+| fie::pair | cmp_in, two devices of four 2.0/0.5 um fingers each in the order ABBA ABBA with a shared source, and two dummy fingers at each end |
+| fie::mirror | cmp_tail, a diode-connected reference of one 1.0/0.6 um finger and an output of four, centred on each other |
+| fie::caparray | cdac_p, the twelve groups spread in a common-centroid array of cu_cmim units inside a ring of dummy units, with ports B11 for the 512 group down to B0 for the last unit |
+| fie::ring | cmp_core_ring, a closed ptap ring 1.0 um wide around a cell cmp_core that the designer has drawn |
+| fie::shield | Metal2 under the Metal3 route of vtop_p in the cell being edited, tied to VSS |
+
+Each command writes its cell into the current folder, and refuses a bad option with a message that names it before it draws anything. doc/package.md gives every command's options with their units and defaults. fie::place, which is to place and route a whole block from its schematic, is not written yet.
 
 ## Sign-off
 
