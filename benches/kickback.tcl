@@ -65,8 +65,12 @@ proc kickback::main {} {
         puts "kickback: $note"
     }
 
-    # Q/(Cu·VREF) of one side's full drain swing, from the sizes table
-    set model [table::get $sizes cmp_kick_lsb]
+    # The sizing's second simulation of the case at +0.5 LSB, the comparator
+    # on two DAC sides without the sampling switches
+    if {![info exists env(SIGNOFF_CORNER)]} {
+        error "kickback: SIGNOFF_CORNER is not set, run this after the deck under signoff"
+    }
+    set model [table::get $sizes cmp_kick_lsb_$env(SIGNOFF_CORNER)]
     dict set figures model_lsb $model
     set peak [measure::greatest [list [dict get $figures peak_pos_lsb] [dict get $figures peak_neg_lsb]]]
     dict set figures model_ratio [expr {$peak / $model}]

@@ -22,27 +22,32 @@ namespace eval comparator {
     # axis. The others are given for the left of the axis, the P side, and
     # drawn again mirrored on the right with P and N swapped. A device is
     # {left gate right}, and a column on VSS or VDD is tied by Metal1 to its
-    # tap strip.
+    # tap strip. The clock inverter's fingers have CLKB on opposite columns,
+    # so that LP and LN each face one CLKB column across the axis. The cross
+    # pull-down pullnx sits next to the latch, which keeps the LN bridge to
+    # its gate inside the CLKB shields.
     variable slot_pitch 2.0
     variable slots {
-        0 {clockbn {CLKB CLK VSS}  clockbp {CLKB CLK VDD}}
+        0 {clockbn {CLKB CLK VSS}  clockbp {VDD CLK CLKB}}
         1 {latchnp {VSS LN LP}     latchpp {XP LN LP}}
-        2 {latchrp {LP CLKB VSS}   latchinp {VDD DP XP}}
-        3 {dummyp {LP CLK LP}      resetp {DP CLK VDD}}
+        2 {pullnx {DP LN VSS}      resetp {DP CLK VDD}}
+        3 {latchrp {LP CLKB VSS}   latchinp {VDD DP XP}}
         4 {pullp {VSS LP DP}       {}}
-        5 {buffern1 {VSS LP BP}    bufferp1 {VDD LP BP}}
-        6 {buffern2 {VSS BP OUTP}  bufferp2 {VDD BP OUTP}}
+        5 {dummyp {LP CLK LP}      {}}
+        6 {buffern1 {VSS LP BP}    bufferp1 {VDD LP BP}}
+        7 {buffern2 {VSS BP OUTP}  bufferp2 {VDD BP OUTP}}
     }
 
     # Channel tracks from the NMOS row up, for the left of the axis
     # The right of the axis gives each track to the mirrored net, so that a
     # net and its mirror image see the same neighbours. The latch's LP and
     # LN each reach the other side only for the gates of the cross-coupled
-    # pair, and they cross the axis on bridge tracks of their own. The two
-    # bridges can't share a track, so each lies between two CLKB shield
-    # tracks that span both, and LP and LN see the same nets above and
-    # below. A PMOS vertical comes down to its track past the NMOS
-    # verticals that end below it, which puts CLKB and LP under DP.
+    # pair and of the cross pull-downs, and they cross the axis on bridge
+    # tracks of their own. The two bridges can't share a track, so each
+    # lies between two CLKB shield tracks that span both, and LP and LN see
+    # the same nets above and below. A PMOS vertical comes down to its track
+    # past the NMOS verticals that end below it, which puts CLKB and LP
+    # under DP.
     variable tracks {
         LP 1
         CLKB 6
@@ -241,17 +246,32 @@ proc comparator::track_of {net x} {
 # outermost pins. A shield track takes a via from every vertical of its net
 # that passes it. A bridge joins its net's own side through a via on the
 # PMOS vertical nearest the axis, which passes the bridge on its way down.
+# A vertical that ends on the bridge nearer its row runs on to the other
+# bridge, as its mirror image does, unless the other row's vertical of its
+# net at the same x already continues it.
 proc comparator::route_channel {base} {
     variable pins
     variable bridges
     variable shields
     variable track_pitch
+    set near [expr {$base + [tcl::mathfunc::min {*}[dict values $bridges]] * $track_pitch}]
+    set far [expr {$base + [tcl::mathfunc::max {*}[dict values $bridges]] * $track_pitch}]
     dict for {net points} $pins {
         set runs [dict create]
         foreach point $points {
             lassign $point x pin_y
             set y [expr {$base + [track_of $net $x] * $track_pitch}]
-            vertical $net $x $pin_y $y
+            set end $y
+            if {[dict exists $bridges $net] && [track_of $net $x] == [dict get $bridges $net]} {
+                set end [expr {$pin_y < $y ? $far : $near}]
+                foreach other $points {
+                    lassign $other other_x other_y
+                    if {$other_x == $x && ($other_y < $y) != ($pin_y < $y)} {
+                        set end $y
+                    }
+                }
+            }
+            vertical $net $x $pin_y $end
             stack $x $y metal2 metal3
             dict lappend runs $y $x
             if {[dict exists $shields $net]} {
@@ -297,6 +317,21 @@ proc comparator::track_y {base net x} {
 # Mirror of a net name about the axis
 proc comparator::other_side {net} {
     return [string map {LP LN LN LP DP DN DN DP XP XN XN XP BP BN BN BP OUTP OUTN OUTN OUTP} $net]
+}
+
+# The x of a column or gate of a device in the slot table, on the left of
+# the axis
+proc comparator::slot_x {device net} {
+    variable slots
+    variable slot_pitch
+    dict for {slot devices} $slots {
+        foreach {name nets} $devices {
+            if {$name eq $device && $net in $nets} {
+                return [expr {-$slot * $slot_pitch + ([lsearch $nets $net] - 1) * 0.59}]
+            }
+        }
+    }
+    error "comparator: no device $device on $net in the slot table"
 }
 
 # Rows
@@ -432,9 +467,6 @@ proc comparator::check_sizes {sizes} {
     if {$ratio != round($ratio) || $ratio < 1} {
         error "comparator: cmp_tail_ratio = $ratio is not a whole number of at least 1"
     }
-    if {[dict get $sizes cmp_pair_fingers] != 1} {
-        error "comparator: the layout draws a pair of one finger each, the sizes table asks for [dict get $sizes cmp_pair_fingers]"
-    }
 
     # The rows and the clock switch place their vias for the 1.0/0.6 um
     # finger leaves, whose columns and gate pad they read as fixed numbers.
@@ -443,6 +475,19 @@ proc comparator::check_sizes {sizes} {
         if {[dict get $geometry pitch] != 0.98 || [dict get $geometry height] != 2.0 || [dict get $geometry middle] != 0.87} {
             error "comparator: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for $leaf"
         }
+    }
+
+    # Pair
+    # The pair is drawn of NMOS fingers in AABB order, and its dummies are
+    # the same fingers, as the schematic lists them.
+    set fingers [dict get $sizes cmp_pair_fingers]
+    if {$fingers != round($fingers) || $fingers < 2 || int(round($fingers)) % 2 != 0} {
+        error "comparator: cmp_pair_fingers = $fingers, the pair is drawn in AABB order, which needs an even number of fingers"
+    }
+    set width [dict get $sizes cmp_pair_w]
+    set finger_width [dict get $sizes cmp_nfinger_w]
+    if {abs($width - $fingers * $finger_width) > 1e-6} {
+        error "comparator: cmp_pair_w = $width is not cmp_pair_fingers = $fingers fingers of cmp_nfinger_w = $finger_width"
     }
     return [list $nleaf $pleaf]
 }
@@ -456,8 +501,13 @@ proc comparator::cells {output sizes} {
     }
 
     # Pair, tail mirror and clock switch, each in its own ring
-    fie::pair cmp_pair -dev hvn -w [dict get $sizes cmp_pair_w] -l [dict get $sizes cmp_nfinger_l] \
-        -nf 1 -style ABAB -dummies 1 -dir $output
+    # The pair is AABB rather than ABBA. Either output empties both
+    # integration nodes, and their edge cancels on the top plates only as
+    # far as DP couples to INP as DN does to INN. ABBA gave A the two end
+    # drains and put DB's bus between DA's and S, 0.20 fF from DP to INP
+    # against 0.06 fF from DN to INN, while AABB is its own mirror image.
+    fie::pair cmp_pair -dev hvn -w [dict get $sizes cmp_nfinger_w] -l [dict get $sizes cmp_nfinger_l] \
+        -nf [expr {int(round([dict get $sizes cmp_pair_fingers]))}] -style AABB -dummies 1 -dir $output
     fie::ring cmp_pair -type ptap -width 0.5 -net VSS -dir $output
     fie::mirror cmp_mirror -dev hvn -w [dict get $sizes cmp_nfinger_w] -l [dict get $sizes cmp_nfinger_l] \
         -ratio [list 1 [expr {int(round($ratio))}]] -style centroid -dir $output
@@ -478,7 +528,6 @@ proc comparator::cells {output sizes} {
 # other, and the integration capacitors stand below them, one on each
 # side. Returns the pins that reach the channel from below.
 proc comparator::lower {strip_bottom} {
-    variable slot_pitch
     variable tile
 
     # Rings on the axis
@@ -514,8 +563,8 @@ proc comparator::lower {strip_bottom} {
     stack $pair_ring $y(R) metal1 metal3
 
     # Clock switch, TAILM on its left column and TAIL on its right
-    # TAIL comes down from the pair's S bus and TAILM goes down to the
-    # mirror's D1 bus on Metal4 beside the axis, over the rings and the
+    # TAIL comes down from the pair's S bus on the axis and TAILM goes down
+    # to the mirror's D1 bus on Metal4 beside it, over the rings and the
     # buses between, so that neither passes one integration node closer
     # than the other.
     set column_y [expr {[lindex $clock 1] + 0.87}]
@@ -524,8 +573,7 @@ proc comparator::lower {strip_bottom} {
     set tail_x [expr {$centre + 0.59}]
     set tailm_x [expr {$centre - 0.59}]
     set d1 [bus_y cmp_mirror D1 $mirror]
-    lassign [port_box cmp_pair S] sx1 - sx2
-    set source_x [expr {[lindex $pair 0] + ($sx1 + $sx2) / 2}]
+    set source_x [expr {[lindex $pair 0] + ($x1 + $x2) / 2}]
     stack $tail_x $column_y metal1 metal4
     stack $source_x $y(S) metal2 metal4
     wire metal4 $source_x $y(S) $source_x $column_y
@@ -547,7 +595,7 @@ proc comparator::lower {strip_bottom} {
     }
 
     # CLK comes up to the dummies' gate columns on both sides
-    set clock_rise [expr {3 * $slot_pitch}]
+    set clock_rise [expr {-[slot_x dummyp CLK]}]
     route CLK [expr {-$clock_rise}] $gate_y $clock_rise $gate_y
     set pins {}
     foreach x [list [expr {-$clock_rise}] $clock_rise] {
@@ -560,11 +608,12 @@ proc comparator::lower {strip_bottom} {
     # plate, and the bottom plate goes down to VSS on a Metal5 strip the
     # same way, as in the via check cell. Each riser runs up beside the
     # rings into its pull-down's drain column, and steps across on Metal3
-    # under the NMOS row when the mirror is wider than that column.
+    # under the NMOS row when a ring is wider than that column.
     lassign [fixed_box cmp_cint] cx1 cy1 cx2 cy2
     set half [expr {($cx2 - $cx1) / 2}]
-    set pull [expr {4 * $slot_pitch - 0.59}]
-    set rise [expr {max($pull, $mirror_half + 0.3, $half + 0.3)}]
+    set pull [expr {-[slot_x pullp DP]}]
+    set pair_half [expr {($ring_right - $ring_left) / 2}]
+    set rise [expr {max($pull, $mirror_half + 0.3, $pair_half + 0.3, $half + 0.3)}]
     set stack_y [expr {$mirror_bottom - $gap}]
     set centre_y [expr {$stack_y - 2.0 - $half}]
     set plate_y [expr {$centre_y - $half - 2.0}]

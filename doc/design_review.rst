@@ -148,15 +148,13 @@ or run that now covers it. Where that part does not exist yet, the entry says
        cascode between the pair and the integration nodes. The kickback
        figure is the larger of the peak at ±0.5 LSB and the error left
        after a full-scale residue.
-     - sizing/comparator.tcl keeps the pair at one finger for 0.072 LSB
-       of kickback with the 10.6 fF unit (tests/tcl/sizing_comparator.tcl,
-       case kickback_hand). The kickback bench runs both cases in sar_front
-       at tt, ss and ff (benches/kickback.sp, with tests in
-       tests/tcl/benches.tcl). In the clean-clone CI run of the commit
-       that added these figures, what a full-scale decision leaves at the
-       next decision is 0.007 LSB to 0.052 LSB, but the peak at ±0.5 LSB is
-       0.726 LSB to 0.738 LSB, a spike of about 1 ns after the decision, and
-       the row is listed as missed in signoff/pending (doc/comparator.md).
+     - The kickback bench runs both cases in sar_front at tt, ss and ff
+       (benches/kickback.sp, with tests in tests/tcl/benches.tcl). The
+       charge over Cu·VREF failed as a model, by 8 to 10 times, and DR13
+       replaces it. In the clean-clone CI run of the commit that added the
+       bench, what a full-scale decision leaves at the next decision was
+       0.007 LSB to 0.052 LSB, but the peak at ±0.5 LSB was 0.726 LSB to
+       0.738 LSB.
 
    * - DR11
      - high
@@ -190,6 +188,90 @@ or run that now covers it. Where that part does not exist yet, the entry says
        groups still go 113 mV to 133 mV past, the redundant 64 group up to
        433 mV and the 1-unit and 2-unit groups about 210 mV, which is
        listed as a miss in signoff/pending. Not built yet: checks/voltage.
+   * - DR13
+     - high
+     - Kickback peaked at 0.591, 0.574 and 0.593 LSB at tt, ss and ff on
+       the schematic against 0.25 LSB. Once the latch had decided, the
+       winning side's pull-down emptied its integration node in under a
+       nanosecond, and the pair's gate charge landed on a top plate whose
+       big groups can't follow, about 0.45 pF of the 11.8 pF for an edge
+       of 0.3 ns.
+     - Each latch output pulls both integration nodes down, so that the
+       edge reaches both top plates alike. The model of the kickback row
+       of our own is a second simulation of the comparator on two DAC
+       sides in sizing/comparator.tcl. Of the candidates tried at ss, no
+       pull-down missed the plan's 150 ns decision time, and a long
+       pull-down missed the kickback row (doc/comparator.md).
+     - The kickback bench at three corners gives 0.068, 0.052 and
+       0.101 LSB, and 0.99, 0.98 and 1.02 times the model (`signoff sim
+       signoff/sar_front.toml kickback --schematic` on the commit that
+       brings in the cross pull-downs).
+
+Review of the repaired comparator
+---------------------------------
+
+One reviewer who had no part in the change read the specification's rows,
+the plan and the comparator with its cross pull-downs, and worked it through
+at tt, ss and ff with short ngspice runs of its own: the comparator alone
+with ideal inputs, and on two DAC sides with every group parked at VCM. Every
+decision at ±0.5 LSB came out of the right sense, from the operating point,
+after a 10 us supply ramp, after 100 us idle and after a full-scale decision
+of the other sign. The worst decision time was 147.4 ns at ss and the worst
+peak kick 0.101 LSB at ff. The tail mirror keeps 0.67 V above its saturation
+voltage and the pair 0.47 V at ss, and only the tail node remembers the last
+decision, by 2.7 ns to 4.7 ns of decision time after a full-scale residue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR24
+     - medium
+     - About 26 devices pass 3.3 V at every corner. With the outputs
+       unloaded, OUTP and OUTN overshoot to 3.49 V when CLK falls. When CLK
+       rises, DP reaches 3.32 V to 3.34 V while LP dips to -0.06 V, so the
+       four pull-downs see 3.38 V from gate to drain and the first buffers
+       3.36 V from gate to source. After a ±3 V residue the losing
+       integration node sits at 3.34 V for 18 ns to 24 ns.
+     - None yet. The repair belongs with the voltage check, which has to
+       hold every device of the comparator to 3.3 V.
+     - Not built yet: checks/voltage, listed in signoff/pending with these
+       figures.
+   * - DR25
+     - medium
+     - A tail mirror of 3 fingers in place of 6 still decides in 293.6 ns
+       at ss, and any larger ratio only decides faster, so most drawn
+       faults of the tail ratio pass the decision row.
+     - None in the design, as DR14 says. A figure of our own that sees the
+       tail current in both directions would catch them.
+     - The draw rows fietile:draw:tail_ratio_3, _5 and _11 in
+       signoff/pending, with the decision bench's figures at ss.
+   * - DR26
+     - low
+     - A floating top plate loses charge in ngspice. The array alone lost
+       0.28 mV in 4 us after a 0.78 V move with trapezoidal integration
+       and steps of at most 2 ns, 0.39 mV with 0.2 ns steps and 0.42 mV
+       with Gear, whatever the switch's off resistance or gmin. The
+       differential drifted by 0.06 LSB in 4 us, about 0.1 LSB over a
+       conversion.
+     - None yet. The carry bench must measure the drift in a hold-only run
+       or show that a conversion at half the timing gives the same code.
+     - Not built yet: the carry bench, listed in signoff/pending with this
+       drift.
+
+The reviewer also found that the outputs hold a decision for only 0.70 ns
+to 0.97 ns after CLK falls, so SAR logic that reads them on that edge would
+race the reset. benches/sar_logic.v reads them on the clock tick at which it
+drops CMPCLK, while CMPCLK is still high, so it does not. The tail carries
+624 nA to 672 nA where the sizes table gives 6 x 94.8 nA = 569 nA, since the
+output fingers sit at a higher VDS than the diode, which the decision model
+already names. The cdac pins EN0 to EN10 run in the order that sar_front
+wires them.
 
 Second review
 -------------

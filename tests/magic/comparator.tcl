@@ -46,8 +46,14 @@ refuses_clean "tail ratio not whole" [table_setting $tables cmp_tail_ratio 6.5] 
     "comparator: cmp_tail_ratio = 6.5 is not a whole number*"
 refuses_clean "tail ratio zero" [table_setting $tables cmp_tail_ratio 0] \
     "comparator: cmp_tail_ratio = 0 is not a whole number*"
-refuses_clean "pair of two fingers" [table_setting $tables cmp_pair_fingers 2] \
-    "comparator: the layout draws a pair of one finger each, the sizes table asks for 2"
+refuses_clean "pair of one finger" [table_setting $tables cmp_pair_fingers 1 cmp_pair_w 1] \
+    "comparator: cmp_pair_fingers = 1, the pair is drawn in AABB order, which needs an even number of fingers"
+refuses_clean "pair of three fingers" [table_setting $tables cmp_pair_fingers 3 cmp_pair_w 3] \
+    "comparator: cmp_pair_fingers = 3, the pair is drawn in AABB order, which needs an even number of fingers"
+refuses_clean "pair fingers not whole" [table_setting $tables cmp_pair_fingers 2.5 cmp_pair_w 2.5] \
+    "comparator: cmp_pair_fingers = 2.5, the pair is drawn in AABB order, which needs an even number of fingers"
+refuses_clean "pair wider than its fingers" [table_setting $tables cmp_pair_w 3] \
+    "comparator: cmp_pair_w = 3 is not cmp_pair_fingers = 2 fingers of cmp_nfinger_w = 1"
 refuses_clean "finger with no leaf" [table_setting $tables cmp_nfinger_l 0.5] \
     "*finger leaf hvn_1p0x0p5 is not drawn*"
 refuses_clean "drawn finger of another size" [table_setting $tables cmp_nfinger_w 2 cmp_nfinger_l 0.5] \
@@ -91,6 +97,36 @@ proc mirror_fingers {table} {
 }
 harness::case "mirror of the table's ratio" {mirror_fingers ""} 9
 harness::case "mirror of a ratio of 4" {mirror_fingers [table_setting $tables cmp_tail_ratio 4]} 7
+
+# The pair's fingers from the left, by device. A flipped finger has its
+# origin on its right edge.
+proc pair_order {table} {
+    set output [harness::temporary_folder]
+    comparator::build $output [file join $output comparator.gds] $table
+    set fingers {}
+    foreach use [dict get [read_mag [file join $output cmp_pair.mag]] uses] {
+        if {[string match hvn_* [dict get $use cell]]} {
+            set centre [expr {[dict get $use x] + [dict get $use sign] * 0.49}]
+            lappend fingers [list $centre [lindex [split [dict get $use name] _] 0]]
+        }
+    }
+    return [lmap finger [lsort -real -index 0 $fingers] {lindex $finger 1}]
+}
+harness::case "pair of the table's fingers" {pair_order ""} {dummy A A B B dummy}
+harness::case "pair of four fingers" {pair_order [table_setting $tables cmp_pair_fingers 4 cmp_pair_w 4]} \
+    {dummy A A B B A A B B dummy}
+
+# Both rows hold every finger of the schematic outside the rings
+harness::case "fingers in the rows" {
+    set counts [dict create hvn 0 hvp 0]
+    foreach use [dict get $block uses] {
+        set device [string range [dict get $use cell] 0 2]
+        if {[dict exists $counts $device]} {
+            dict incr counts $device
+        }
+    }
+    dict values $counts
+} {15 11}
 
 harness::done
 quit -noprompt

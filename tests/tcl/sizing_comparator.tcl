@@ -40,6 +40,74 @@ harness::refuses noise_missing {
     comparator::noise 4.1e-21 0.7 20 50e-15 {}
 } {comparator: swing = "" is not a number}
 
+harness::case noise_with_flicker_hand {
+    # 1.9133e-8 + 1.1389e-9 + 1e-8 V2
+    near [comparator::noise 4.1e-21 0.7 20 50e-15 0.6 1e-8] 173.9886e-6
+} ok
+
+harness::refuses noise_negative_flicker {
+    comparator::noise 4.1e-21 0.7 20 50e-15 0.6 -1e-8
+} {comparator: flicker = -1e-8, a noise variance can't be negative}
+
+harness::case noise_capacitance_with_flicker_inverse {
+    set capacitance [comparator::noise_capacitance 4.1e-21 0.7 20 0.6 150e-6 1e-8]
+    near [comparator::noise 4.1e-21 0.7 20 $capacitance 0.6 1e-8] 150e-6
+} ok
+
+harness::refuses noise_capacitance_flicker_at_target {
+    comparator::noise_capacitance 4.1e-21 0.7 20 0.6 150e-6 2.25e-8
+} {comparator: the pair's flicker noise of 0.00015 V alone reaches the noise target of 150e-6 V}
+
+# Flicker
+
+# The window's integral from u = 1e-3 is ln(1000) - 0.91509 = 5.99266, from
+# two million points of a trapezoid rule in ln u up to u = 1e5.
+harness::case flicker_variance_hand {
+    near [comparator::flicker_variance 1e-10 100e-9 10e3] [expr {2 * 1e-10 * 5.99266}]
+} ok
+
+harness::case flicker_variance_grows_to_low_frequencies {
+    expr {[comparator::flicker_variance 1e-10 100e-9 1e3] > [comparator::flicker_variance 1e-10 100e-9 10e3]}
+} 1
+
+harness::case flicker_variance_zero_coefficient {
+    comparator::flicker_variance 0 100e-9 10e3
+} 0.0
+
+harness::refuses flicker_variance_negative {
+    comparator::flicker_variance -1e-10 100e-9 10e3
+} {comparator: flicker coefficient = -1e-10, it can't be negative}
+
+harness::refuses flicker_variance_past_window {
+    comparator::flicker_variance 1e-10 100e-9 2e10
+} {comparator: the lowest frequency 2e10 Hz lies past the integration window*}
+
+harness::refuses flicker_variance_garbled {
+    comparator::flicker_variance 1e-10 100ns 10e3
+} {comparator: integration time = "100ns" is not a number}
+
+# Half of 150 uV is a variance of 5.625e-9 V2. Just within it fits, and
+# just past it does not, whichever corner comes first.
+harness::case flicker_fits_within_share {
+    comparator::flicker_fits {tt {flicker_variance 4e-9} ss {flicker_variance 5.61e-9}} 0.5 150e-6
+} 1
+
+harness::case flicker_fits_past_share_last {
+    comparator::flicker_fits {tt {flicker_variance 4e-9} ss {flicker_variance 5.64e-9}} 0.5 150e-6
+} 0
+
+harness::case flicker_fits_past_share_first {
+    comparator::flicker_fits {ss {flicker_variance 5.64e-9} tt {flicker_variance 4e-9}} 0.5 150e-6
+} 0
+
+harness::refuses flicker_fits_missing {
+    comparator::flicker_fits {tt {flicker_variance 4e-9} ss {noise 1e-4}} 0.5 150e-6
+} {comparator: the ss figures have no flicker_variance}
+
+harness::refuses flicker_fits_empty {
+    comparator::flicker_fits {} 0.5 150e-6
+} {comparator: no corners to hold the flicker noise to}
+
 # Decision time
 
 harness::case integration_time_hand {
@@ -72,30 +140,6 @@ harness::case tail_current_inverse {
 harness::refuses tail_current_latch_too_slow {
     comparator::tail_current 60e-15 0.6 1e-6 3.3 20 1.465e-3 5e-6
 } {comparator: the latch alone takes longer than the decision target*}
-
-# Kickback
-
-harness::case kickback_hand {
-    # 2.4 fC / (7 fF x 3.3 V)
-    near [comparator::kickback 2.4e-15 7e-15 3.3] 0.103896
-} ok
-
-harness::case pair_fingers_two {
-    # 1 fC per finger is 0.0433 LSB, so two fingers fit in 0.1 LSB
-    comparator::pair_fingers 1e-15 7e-15 3.3 0.1
-} 2
-
-harness::case pair_fingers_exact {
-    comparator::pair_fingers 0.77e-15 7e-15 3.3 0.1
-} 3
-
-harness::case pair_fingers_least_one {
-    comparator::pair_fingers 2.4e-15 7e-15 3.3 0.1
-} 1
-
-harness::refuses kickback_no_unit {
-    comparator::kickback 2.4e-15 0 3.3
-} {*unit = 0, it must be greater than zero}
 
 # Tail mirror, headroom and current
 
@@ -177,8 +221,8 @@ harness::refuses past_decision_limit {
 } {comparator: decision time of 3.01e-07 s at ss is over the limit*}
 
 harness::refuses past_kickback_limit {
-    comparator::within kickback 0.26 0.25 LSB "cmp_pair_fingers = 1"
-} {comparator: kickback of 0.26 LSB at cmp_pair_fingers = 1 is over the limit*}
+    comparator::within kickback 0.26 0.25 LSB ff
+} {comparator: kickback of 0.26 LSB at ff is over the limit*}
 
 harness::refuses past_headroom {
     comparator::within "missing headroom" 0.01 0 V ss
@@ -186,31 +230,61 @@ harness::refuses past_headroom {
 
 # Characterisation results
 
+set frequencies {frequency 10e6 flicker_frequency 100e3 fingers 2}
+
 harness::case derive_gamma_and_mim {
     # Drain noise of gamma 0.7 at gm 10 uS through 10 kohm parallel to
-    # 10 MOhm at 27 C, and the kit's MIM at ss
-    set figures [comparator::derive ss {fingers 2} {
+    # 10 MOhm at 27 C, white at both frequencies, and the kit's MIM at ss
+    set figures [comparator::derive ss $frequencies {
         gm 1e-5 gds 1e-7 ids 5e-7 vgs 0.8 saturation 0.1 switch 0.002 threshold 0.64
-        drain_noise 3.402951e-9 node 3e-15
-        latch_tau 2e-10 kick_charge 4.8e-15 logic 2.6e-13 stage_delay 1e-7}]
+        drain_noise 3.402951e-9 drain_noise_low 3.402951e-9 node 3e-15
+        latch_tau 2e-10 logic 2.6e-13 stage_delay 1e-7}]
     list [near [dict get $figures gamma] [expr {0.7 * 300.15 / 398.15}]] [near [dict get $figures mim area] 1.65e-15] \
         [near [dict get $figures mim perimeter] 4e-17] [near [dict get $figures gm_id] 20] \
-        [near [dict get $figures finger_charge] 2.4e-15]
-} {ok ok ok ok ok}
+        [dict get $figures flicker]
+} {ok ok ok ok 0.0}
+
+# The same white noise and a drain current flicker of K = 1e-20 A2, which
+# is 1e-10 V2 at the input through gm = 10 uS. The load is 9.990 kohm.
+harness::case derive_flicker {
+    set load [expr {1.0 / (1.0 / 10e3 + 1e-7)}]
+    set white [expr {pow(3.402951e-9 / $load, 2)}]
+    set high [expr {$load * sqrt($white + 1e-20 / 10e6)}]
+    set low [expr {$load * sqrt($white + 1e-20 / 100e3)}]
+    set figures [comparator::derive ss $frequencies [list \
+        gm 1e-5 gds 1e-7 ids 5e-7 vgs 0.8 saturation 0.1 switch 0.002 threshold 0.64 \
+        drain_noise $high drain_noise_low $low node 3e-15 \
+        latch_tau 2e-10 logic 2.6e-13 stage_delay 1e-7]]
+    list [near [dict get $figures flicker] 1e-10] [near [dict get $figures gamma] [expr {0.7 * 300.15 / 398.15}]]
+} {ok ok}
+
+harness::refuses derive_flicker_upside_down {
+    comparator::derive ss $frequencies {
+        gm 1e-5 gds 1e-7 ids 5e-7 vgs 0.8 saturation 0.1 switch 0.002 threshold 0.64
+        drain_noise 3.5e-9 drain_noise_low 3.4e-9 node 3e-15
+        latch_tau 2e-10 logic 2.6e-13 stage_delay 1e-7}
+} {comparator: the pair's drain noise at ss is lower at 100e3 Hz than at 10e6 Hz}
 
 harness::refuses derive_garbled {
-    comparator::derive tt {fingers 1} {
+    comparator::derive tt $frequencies {
         gm nan gds 1e-7 ids 5e-7 vgs 0.8 saturation 0.1 switch 0.002 threshold 0.64
-        drain_noise 3.4e-9 node 3e-15
-        latch_tau 2e-10 kick_charge 4.8e-15 logic 2.6e-13 stage_delay 1e-7}
+        drain_noise 3.4e-9 drain_noise_low 3.4e-9 node 3e-15
+        latch_tau 2e-10 logic 2.6e-13 stage_delay 1e-7}
 } {comparator: gm at tt = "nan" is not a number}
 
 harness::refuses derive_missing {
-    comparator::derive tt {fingers 1} {
+    comparator::derive tt $frequencies {
+        gm 1e-5 gds 1e-7 ids 5e-7 vgs 0.8 saturation 0.1 switch 0.002 threshold 0.64
+        drain_noise 3.4e-9 drain_noise_low 3.4e-9 node 3e-15
+        logic 2.6e-13 stage_delay 1e-7}
+} {comparator: the tt characterisation gave no latch_tau}
+
+harness::refuses derive_missing_low_noise {
+    comparator::derive tt $frequencies {
         gm 1e-5 gds 1e-7 ids 5e-7 vgs 0.8 saturation 0.1 switch 0.002 threshold 0.64
         drain_noise 3.4e-9 node 3e-15
-        kick_charge 4.8e-15 logic 2.6e-13 stage_delay 1e-7}
-} {comparator: the tt characterisation gave no latch_tau}
+        latch_tau 2e-10 logic 2.6e-13 stage_delay 1e-7}
+} {comparator: the tt characterisation gave no drain_noise_low}
 
 harness::refuses characterise_unknown_corner {
     comparator::characterise nokit {vdd 3.3 fingers 1}
@@ -223,7 +297,7 @@ sizing::reset [list vdd 3.3 vref 3.3 vcm 1.65 vin_high 3.15 lsb [expr {6.0 / 204
 
 harness::refuses run_without_unit {
     comparator::run
-} {sizing::value: no size cu_c yet}
+} {sizing::value: no size cu_side yet}
 
 # Schematic against the table
 

@@ -1,27 +1,29 @@
 # Comparator
 
-The comparator of sar_front is a two-stage dynamic comparator. While CMPCLK is low, the reset devices hold both integration nodes DP and DN at VDD and the latch outputs at VSS. When CMPCLK rises, the tail mirror's current flows through the input pair, and DP and DN fall at rates that differ by the pair's gm times the differential top plate. Once an integration node has fallen by about a PMOS threshold, the latch input PMOS on that side start to conduct and the latch regenerates. The side whose top plate is higher wins, so a positive differential gives OUTP high. The sizes come from sizing/comparator.tcl and are explained in doc/sizing.md.
+The comparator of sar_front is a two-stage dynamic comparator. While CMPCLK is low, the reset devices hold both integration nodes DP and DN at VDD and the latch outputs at VSS. When CMPCLK rises, the tail mirror's current flows through the input pair, and DP and DN fall at rates that differ by the pair's gm times the differential top plate. Once an integration node has fallen by about a PMOS threshold, the latch input PMOS on that side start to conduct and the latch regenerates. The side whose top plate is higher wins, so a positive differential gives OUTP high. As soon as either latch output rises, its two pull-downs empty both integration nodes, which ends the slow part of the regeneration and keeps the pair's gate charge off the top plates, as the section on kickback explains. The sizes come from sizing/comparator.tcl and are explained in doc/sizing.md.
 
 Three benches hold the comparator to its rows inside sar_front. They drive sar_front from its pins with every group parked at VCM (EN low), so that the plates hold what the bootstrapped switches sampled. Each opens with a hold phase and drops its first conversion, since the bootstrap capacitor must fill first. signoff runs all three on the schematic at tt, ss and ff.
 
 ## Results on the schematic
 
-Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic --corner CORNER` on the commit that adds the benches.
+Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic`, the three corners side by side, on the commit that brings in the cross pull-downs and the pair of two fingers.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| decision.tdec_ns, worse of ±0.5 LSB | max 300 ns | 139.3 | 141.4 | 120.2 |
-| decision.held_pos_lsb | | 0.4999 | 0.4999 | 0.4999 |
+| decision.tdec_ns, worse of ±0.5 LSB | max 300 ns | 143.0 | 145.8 | 123.4 |
+| decision.held_pos_lsb | | 0.4998 | 0.4999 | 0.4998 |
 | decision.held_neg_lsb | | -0.4999 | -0.4999 | -0.4999 |
-| decision.model_ratio | 0.67 to 1.5 | 0.873 | 0.942 | 0.764 |
-| kickback.kick_lsb | max 0.25 LSB | 0.738 | 0.727 | 0.726 |
-| kickback.left_pos_lsb, left after +3.0 V | | 0.0065 | 0.052 | 0.017 |
-| kickback.left_neg_lsb, left after -3.0 V | | 0.0071 | 0.052 | 0.017 |
-| kickback.model_ratio | 0.67 to 1.5 | 10.3 | 10.2 | 10.1 |
+| decision.model_ratio | 0.67 to 1.5 | 0.897 | 0.972 | 0.785 |
+| kickback.peak_pos_lsb, at +0.5 LSB | | 0.066 | 0.043 | 0.100 |
+| kickback.peak_neg_lsb, at -0.5 LSB | | 0.068 | 0.042 | 0.101 |
+| kickback.left_pos_lsb, left after +3.0 V | | 0.0071 | 0.052 | 0.017 |
+| kickback.left_neg_lsb, left after -3.0 V | | 0.0075 | 0.052 | 0.017 |
+| kickback.kick_lsb | max 0.25 LSB | 0.068 | 0.052 | 0.101 |
+| kickback.model_ratio | 0.67 to 1.5 | 0.991 | 0.980 | 1.018 |
+| noise.noise_uvrms | max 250 uV | 121.3 | 159.4 | 94.3 |
+| noise.model_ratio | 0.67 to 1.5 | 1.125 | 1.076 | 1.116 |
 
-The DAC's parked switches grew later against the bottom-plate kick (doc/sizing.md), and the SAR logic now releases the groups a cycle after SAMPLE rises. In `signoff run signoff/sar_front.toml` with those changes, kickback.kick_lsb is 0.591, 0.574 and 0.593 LSB at tt, ss and ff, and its model ratio 8.3, 8.0 and 8.3, since the stiffer switches hold more of the big groups' plates still under the spike. The noise figure at tt comes out at 150.1 uV, an S-curve of 12 decisions a point. The other figures of the table came out the same.
-
-The decision row passes on the schematic with more than half of its limit to spare, and the decision time meets the plan's budget of about 150 ns. The kickback row does not pass, as its section explains. All these rows stay open until sar_front is drawn and extracted.
+The decision row passes with half of its limit to spare, and the decision time stays within the plan's budget of 150 ns at every corner. The kickback row passes with 2.5 times margin at ff, its worst corner, where the peak sits at the plan's budget of 0.1 LSB. At ss the error left after a full-scale residue is the larger part of the figure. All these rows stay open until sar_front is drawn and extracted.
 
 ## Decision time
 
@@ -35,9 +37,28 @@ These decisions need care in ngspice. They rest on a few hundred microvolts betw
 
 The kickback bench takes two decisions on each held input, at +0.5 LSB, at -0.5 LSB, at +3.0 V and at -3.0 V. Its figure is the larger of the peak differential top-plate disturbance during a decision at ±0.5 LSB, read over the whole comparator cycle, and the change of the held differential between the two decisions at full scale.
 
-The error left at the next decision is small, 0.0065 LSB to 0.052 LSB. The peak is not. When the latch has regenerated, the pull-down of the winning side empties its integration node in well under a nanosecond, and the pair's gate-drain capacitance pulls about 2 mV off that side's top plate. The big groups' bottom plates hang on switches of several kilohms and can't follow such an edge, so for that nanosecond the top plate is a fraction of Ct. In an earlier run at tt, with reltol=1e-4 and steps of at most 5 ns, the P plate dipped by 2.4 mV and the disturbance peaked at 0.79 LSB less than 1 ns after OUTP crossed half of VDD, and it had settled within about 2 ns. The same run with Gear integration peaked at 0.74 LSB, so the spike is not trapezoidal ringing. The decision in flight is already taken by then, and the conversion only sees what is left at the next decision. The row counts the peak all the same, so it fails on the schematic at every corner, and the miss stands in signoff/pending. A slower pull-down, or a cascode between the pair and the integration nodes, would keep the edge off the plates, and we make that change before the comparator is laid out.
+### What kicked
 
-The sizes table's Q/(Cu·VREF), 0.072 LSB for one side's full drain swing, assumes that the charge spreads over the whole of Ct. The measured peak is ten times that, so our own row kickback_model fails for the same reason and is listed too.
+In the first comparator only the winning side's pull-down fired. Once the latch had regenerated, it emptied that side's integration node in under a nanosecond, and the pair's gate charge pulled about 2 mV off that side's top plate. The big groups' bottom plates hang on switches of several kilohms and can't follow such an edge, so for that nanosecond the top plate is a fraction of Ct. We measured that fraction by pushing 1 fC into the held P plate of the sar_front schematic at ss between the sample and the first decision. A pulse of 0.3 ns moved the plate by 2.23 mV, as onto 0.45 pF, and one of 1.2 ns by 0.87 mV, as onto 1.15 pF, while the same charge settles to 87 uV on the whole 11.8 pF. The peak was 0.591, 0.574 and 0.593 LSB at tt, ss and ff, against 0.25 LSB. What it left at the next decision was small, 0.007 LSB to 0.052 LSB.
+
+### Candidates
+
+We tried three changes on the sar_front schematic at ss, each in a copy of the commit before this repair with only the comparator's schematic changed, and ran `signoff sim signoff/sar_front.toml BENCH --schematic --corner ss` for the kickback, decision and smoke_comparator benches. The current is the smoke deck's average over its 600 ns cycles.
+
+| Candidate | Peak at ±0.5 LSB | kick_lsb | tdec_ns | Current, uA |
+|---|---|---|---|---|
+| Pull-down of the winning side, as drawn before | 0.574 | 0.574 | 141.3 | 1.03 |
+| No pull-down | 0.002 | 0.053 | 154.0 | 1.28 |
+| Pull-down of the winning side, 1.0/20 um | 0.287 | 0.287 | 207.3 | 2.55 |
+| Pull-downs of both sides from either output | 0.022 | 0.052 | 145.7 | 1.11 |
+
+Without a pull-down, both integration nodes keep falling at nearly the same rate after the decision and the kick is tiny. But the latch input PMOS stay barely on for longer, so the outputs rise slowly, the buffers draw crowbar current, and the decision at ss takes longer than the plan's 150 ns. A long pull-down slows the edge only to tens of nanoseconds, which is still far faster than the big groups' VCM switches, and it makes the regeneration much slower. A cascode between the pair and the integration nodes does not help while a pull-down takes the node to VSS, since the cascode then drops into its linear region and its source follows the node down.
+
+We chose the fourth. Each latch output drives two pull-downs, one on each integration node, so both nodes fall together on the same edge. The pair's gate charge then lands on both top plates alike, about 2.6 mV each at ss, and the comparator sees only its common mode. What reaches the plates differentially comes from the integration nodes starting that edge a little apart, by the preamp's difference at the moment the latch fires, about 20 mV at ss and 0.5 LSB. The winning side reaches each level of the edge a few picoseconds earlier, and the differential peak rides on the steepest part of the common-mode step. Its size is the pair's gate capacitance times that difference over the fraction of Ct that follows the edge, so it grows with the pair's fingers and with the preamp's gain, which is highest at ff. In the same copies at ss it doubled, from 0.022 to 0.045 LSB, when the pair went from one finger to two for its flicker noise (see Noise). The 2.6 mV and 20 mV come from a copy of the one-finger kickback deck at ss that also saves the integration nodes. The regeneration keeps its speed, since the winning node is still emptied at once.
+
+### The model
+
+Our own row kickback_model holds the bench's peak at ±0.5 LSB to a second simulation in sizing/comparator.tcl. It runs the comparator rendered from its schematic at the sizes just chosen on the top plates of two DAC sides parked at VCM, each group's units lumped into one cap_cmim with m, without the sampling switches, and decides once at +0.5 LSB. The plates hold their level through 1 Gohm, whose time constant of 12 ms is far beyond the cycle. It gives 0.068, 0.044 and 0.099 LSB at tt, ss and ff (cmp_kick_lsb_tt, _ss and _ff), and the bench comes out at 0.99, 0.98 and 1.02 times that. The plan's first model, Q/(Cu·VREF), spread the charge over the whole of Ct and came out 8 to 10 times under the old peak. The new model shares the circuit with the bench, so it catches a fault in the bench's reading, its timing or its LSB, but not in the circuit itself.
 
 ## Noise
 
@@ -57,63 +78,67 @@ tests/tcl/benches.tcl checks the waveform's spectrum bin by bin, its repeat unde
 
 ### Results
 
-Each figure comes from `signoff sim signoff/sar_front.toml noise --schematic` on the commit that brings the bench into signoff's runs, which ran the three corners side by side.
+Each figure comes from `signoff sim signoff/sar_front.toml noise --schematic`, the three corners side by side, on the commit that brings in the cross pull-downs and the pair of two fingers.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| noise.noise_uvrms, S-curve σ | max 250 uV | 140.3 | 185.8 | 122.6 |
-| noise.centre_uv | | -19.8 | -26.2 | 8.5 |
-| noise.model_uvrms, integrated .noise | | 130.6 | 176.7 | 103.0 |
-| noise.model_ratio | 0.67 to 1.5 | 1.07 | 1.05 | 1.19 |
-| noise.psd_error_pct, worst band of both sources | max 10% | 1.87 | 1.87 | 1.87 |
-| noise.integration_ns, C·swing/Id | | 142.2 | 134.0 | 133.9 |
-| noise.pair_current_na, each side | | 282.8 | 282.0 | 296.3 |
+| noise.noise_uvrms, S-curve σ | max 250 uV | 121.3 | 159.4 | 94.3 |
+| noise.centre_uv | | -15.9 | -9.6 | -12.7 |
+| noise.model_uvrms, integrated .noise | | 107.9 | 148.2 | 84.5 |
+| noise.model_ratio | 0.67 to 1.5 | 1.12 | 1.08 | 1.12 |
+| noise.psd_error_pct, worst band of both sources | max 10% | 1.88 | 1.88 | 1.87 |
+| noise.integration_ns, C·swing/Id | | 141.3 | 131.9 | 133.2 |
+| noise.pair_current_na, each side | | 318.1 | 320.3 | 333.1 |
 
-The shares of ones at the seven offsets, from -3 to +3 times the predicted σ, were 0, 0, 0.25, 0.67, 0.75, 1 and 1 at tt and ss, and 0, 0, 0.25, 0.67, 0.5, 1 and 1 at ff. One seed draws the same phases at every corner, and the offsets scale with the predicted σ as the sources do, so tt and ss decide alike. A run with 16 decisions at each offset, before we settled on 12, gave 151.9, 205.5 and 122.7 uV, within the scatter that the fit's information predicts.
+The shares of ones at the seven offsets, from -3 to +3 times the predicted σ, were 0, 0, 0.33, 0.67, 0.67, 1 and 1 at tt and ff, and 0, 0, 0.25, 0.67, 0.67, 1 and 1 at ss. One seed draws the same phases at every corner, and the offsets scale with the predicted σ as the sources do, so the corners decide alike.
 
-σ stays under the 250 uV row at every corner. At ss it lies over the plan's budget of about 150 uV, since the sizing's noise equation left out the pair's flicker noise, and that miss stands in signoff/pending.
+With a pair of one finger the same bench gave 140.3, 185.8 and 122.6 uV at tt, ss and ff. The sizing's noise equation had left out the pair's flicker noise, whose corner lies inside the integration band, and at ss the S-curve came out a quarter over the plan's budget of about 150 uV. The sizing now splits the pair's drain noise into its white and 1/f parts from .noise at 10 MHz and 100 kHz, and passes the 1/f part through the integration window from 10 kHz up (doc/sizing.md). Evaluated with one finger at the final integration capacitance, that term gives 101 uV at ss, two thirds of the budget. The sizing now takes the fewest fingers whose flicker noise is at most half the budget, which is two, 72 uV at ss, and grows the integration capacitors and the tail so that the whole comes to 150 uV. The S-curve at ss reads 159 uV, 6% over the budget and well within the 18% to 20% that its σ scatters from seed to seed, and 64% of the row's limit. The larger pair doubles the kickback (see Kickback). The pending row fietile:budget:comparator_noise keeps the 6%.
+
+σ stays under the 250 uV row at every corner.
 
 The psd error comes almost all from the top band. Reading the interpolated waveform every half sample weighs it by cos⁴ where the interpolation gives sinc⁴, about 2% apart at 25 MHz, and the lower bands agree within 0.4%.
 
-The S-curve comes out 1.05 to 1.19 times the integrated .noise. The cross-check takes the pair's gm from the static case, with the drains held at mid-swing, while in the transient the drains fall through the whole swing and the latch adds its own delay to the window. The lines above 25 MHz, which the sources leave out, would take about 3% off the S-curve.
+The S-curve comes out 1.08 to 1.12 times the integrated .noise. The cross-check takes the pair's gm from the static case, with the drains held at mid-swing, while in the transient the drains fall through the whole swing and the latch adds its own delay to the window. The lines above 25 MHz, which the sources leave out, would take about 3% off the S-curve.
 
 Two parts of the comparator's noise are left out of the S-curve. The kT/C that the reset devices leave on the integration nodes is a sample taken as CMPCLK rises, which a stationary source can't give without steps far below 1 ns, and the sizing estimates it at 22 uV at tt and 36 uV at ss, referred to the input. The latch's own noise is divided by the preamp's gain squared. The S-curve would therefore read a little low, by about 1.5% at ss if the reset noise adds in quadrature.
 
 ## Layout
 
-blocks/comparator.tcl draws the comparator with the package's commands, and `make` writes build/gds/comparator.gds from it. The pair is a fie::pair of one finger each in ABAB order with a dummy at each end, the tail mirror a fie::mirror of one diode finger and cmp_tail_ratio output fingers in centroid order, and the clock switch a single finger. Each of the three stands in its own ptap ring from fie::ring, one under the other on the block's vertical axis. The integration capacitors are MIM cells of cmp_cint_side from leaf::cmim, one on each side of the axis. The other devices sit in an NMOS row with a ptap strip and a PMOS row above it with an ntap strip, in slots mirrored about the same axis, and a channel of Metal3 tracks between the rows wires them. The block is 29.2 um by 49.0 um, 1432 um² as signoff's drc reports it.
+blocks/comparator.tcl draws the comparator with the package's commands, and `make` writes build/gds/comparator.gds from it. The pair is a fie::pair of two fingers a side in AABB order with a dummy at each end, the tail mirror a fie::mirror of one diode finger and cmp_tail_ratio output fingers in centroid order, and the clock switch a single finger. Each of the three stands in its own ptap ring from fie::ring, one under the other on the block's vertical axis. The integration capacitors are MIM cells of cmp_cint_side from leaf::cmim, one on each side of the axis. The other devices sit in an NMOS row with a ptap strip and a PMOS row above it with an ntap strip, in slots mirrored about the same axis, and a channel of Metal3 tracks between the rows wires them. The block is 33.2 um by 50.3 um, 1673 um² as signoff's lvs reports it.
 
 The dummies of the pair and the mirror have all four terminals on VSS, and the schematic lists them the same way, so they change nothing in a simulation. blocks/comparator.tags names the three rings, one line each with the ringed cell's name and its tap type, ptap or ntap, and `#` starting a comment. `make layout` runs checks/layout on the block with it, which fails when a named cell, wherever it is placed, has no closed tap ring of that type around its box. The fault ring_deleted puts the clock switch in a plain cell in place of its ring and keeps the tag list, and checks/layout must name the missing ring.
+
+### The pair
+
+The pair is AABB rather than the common-centroid ABBA. The cross pull-downs cancel their edge on the top plates only as far as DP couples to INP as DN does to INN. In ABBA, A holds the two drains at the ends of the row and B one shared drain in the middle, and fie::pair puts DB's bus between DA's and S. The extracted comparator then had 0.202 fF from DP to INP against 0.058 fF from DN to INN, and with it in place of the schematic's comparator the kickback deck peaked at 0.114 LSB at +0.5 LSB against 0.070 LSB at -0.5 LSB at ss, and at 0.141 LSB at tt (the runs of Figures after extraction). AABB is its own mirror image with A and B swapped, and both couplings come out at 0.118 fF. The centroids of A and B then lie two finger pitches apart, about 2 um, so a gradient across the pair adds an offset in proportion to that short distance, small beside the random mismatch of fingers this size (the offset study stands in signoff/pending).
 
 ### The channel
 
 Each net and its mirror image must see the same neighbours, or the clock edges put different charges on the two sides and the comparator gains an offset. Our first channel gave each net one track across the whole block, in an order that was not symmetric, and the extracted comparator took the +0.5 LSB decision the wrong way at every corner. CLK coupled 1.1 fF into DP against 0.48 fF into DN, and 1.1 fF into LP against 2.05 fF into LN.
 
-The channel now gives each track of the left half to the mirrored net on the right half, so that DP's track on the left is DN's on the right. Only the latch outputs cross the axis, each to the gates of the cross-coupled pair on the other side. They cross on two bridge tracks, which can't lie at one height, so each bridge runs between two CLKB tracks that span both bridges. The clock inverter sits on the axis with CLKB on its left column and the supply on its right, and a Metal2 stub of CLKB over the supply column gives LN the neighbour that LP has. TAIL and TAILM run on Metal4 beside the axis, CLK reaches the clock switch from both sides, and the pair's DA, S and DB buses share one level, so that the integration nodes leave the pair at the same height.
+The channel gives each track of the left half to the mirrored net on the right half, so that DP's track on the left is DN's on the right. Only the latch outputs cross the axis, to the gates of the cross-coupled pair and of the cross pull-downs on the other side. They cross on two bridge tracks, which can't lie at one height, so each bridge runs between two CLKB tracks that span both bridges. A vertical that ends on the nearer bridge runs on to the farther one, as its mirror image does. The clock inverter sits on the axis with CLKB on the left column of its NMOS finger and the right column of its PMOS finger, so that LP and LN each face one CLKB column. TAIL leaves the pair's source bus on the axis and TAILM runs on Metal4 beside it, and CLK reaches the clock switch from both sides.
 
-The largest pair of couplings left apart is CLKB into LN and LP, 2.87 fF against 3.00 fF. The others differ by less than 0.08 fF.
+The mirrored couplings of the extracted comparator that differ most are DP and DN to CLK, 1.004 fF against 1.017 fF, and DP to LN against DN to LP, 0.600 fF against 0.589 fF. The others differ by less than 0.005 fF.
 
 ### Figures after extraction
 
-signoff's drc, lvs and pex pass on the comparator. We ran the comparator's smoke deck on the schematic and on the extracted netlist, with `signoff sim signoff/sar_front.toml smoke_comparator --schematic` and `signoff sim signoff/sar_front.toml smoke_comparator`, on the commit that mirrors the channel. The deck floats each input on 8 pF and decides at +0.5 LSB and then at -0.5 LSB. The capacitances quoted here come from the extracted netlist of that second run.
+signoff's drc, lvs and pex pass on the comparator. We ran the comparator's smoke deck on the schematic and on the extracted netlist, with `signoff sim signoff/sar_front.toml smoke_comparator --schematic` and `signoff sim signoff/sar_front.toml smoke_comparator`, on the commit that brings in the cross pull-downs and the pair of two fingers. The deck floats each input on 8 pF and decides at +0.5 LSB and then at -0.5 LSB.
 
 | Figure | Netlist | tt | ss | ff |
 |---|---|---|---|---|
-| tdec_pos_ns, +0.5 LSB | schematic | 142.9 | 146.9 | 122.7 |
-| | extracted | 166.5 | 173.7 | 142.0 |
-| tdec_neg_ns, -0.5 LSB | schematic | 141.8 | 146.2 | 120.0 |
-| | extracted | 164.9 | 172.6 | 138.9 |
-| kick_pos_lsb | schematic | 0.063 | 0.062 | 0.066 |
-| | extracted | 0.052 | 0.051 | 0.055 |
-| iavg_ua | schematic | 0.98 | 1.03 | 0.96 |
-| | extracted | 1.24 | 1.29 | 1.21 |
+| tdec_pos_ns, +0.5 LSB | schematic | 146.9 | 151.0 | 127.2 |
+| | extracted | 171.6 | 179.2 | 152.9 |
+| tdec_neg_ns, -0.5 LSB | schematic | 145.5 | 150.1 | 123.5 |
+| | extracted | 169.9 | 178.4 | 143.3 |
+| kick_pos_lsb | schematic | 0.0035 | 0.0024 | 0.0044 |
+| | extracted | 0.0042 | 0.0030 | 0.0054 |
+| iavg_ua | schematic | 1.15 | 1.20 | 1.13 |
+| | extracted | 1.53 | 1.59 | 1.51 |
 
 Both netlists give OUTP at +0.5 LSB and OUTN at -0.5 LSB at every corner.
 
-The decision time grows by 16% to 18%. The extraction adds 8.1 fF of wiring to each integration node, 13% on the 62.4 fF of cmp_cint that the sizes table gives, and the integration takes most of the decision time. Each latch output carries another 12.1 fF, a quarter of it to CLKB, which slows the regeneration as well. The extracted time still leaves more than 40% of the decision row's 300 ns at every corner.
+The decision time grows by 16% to 20%. pex counts 79.1 fF of wiring in the comparator, and the integration nodes and latch outputs carry most of it, so both the integration and the regeneration slow down. The extracted time still leaves 40% of the decision row's 300 ns at every corner. The current grows by a third, since every cycle charges the wiring of the nets that swing, and now both integration nodes swing fully in every cycle.
 
-The current grows by 26%, since every cycle charges the wiring of the nets that swing. Counting CLKB, the winning latch output, buffer node and output, the full swing of the winning integration node and the partial swing of the other, the extracted wiring comes to about 42 fF. At 3.3 V and the deck's 600 ns cycle that draws 0.23 uA, against the 0.26 uA that the runs add.
+The deck's kick is small on either netlist, because its plates are ideal 8 pF capacitors that follow every edge. To see the kick on the real plates, we put the extracted comparator in place of the schematic's in the kickback deck's run folders of `signoff sim signoff/sar_front.toml kickback --schematic` and ran ngspice and benches/kickback.tcl again. The peak came out at 0.072, 0.048 and 0.099 LSB at tt, ss and ff, 1.05, 1.09 and 1.00 times the model, and the error left after a full-scale residue at 0.008, 0.053 and 0.016 LSB. The kick at -0.5 LSB came out 7% to 10% under the one at +0.5 LSB.
 
-The kick reads 17% lower after extraction. The deck's plates are ideal capacitors, so the edge rates of the integration nodes should not matter, and we have not traced the cause.
-
-The mirrored channel leaves a small systematic offset. We ran copies of the smoke deck with the overdrive set to ±100 uV and to ±30 uV, and with reltol=1e-5 in place of the deck's 1e-4. The extracted comparator decided right at ±100 uV at all three corners and at ±30 uV at ff, but gave OUTN at +30 uV at tt and ss. The schematic decided right at ±30 uV at every corner. The offset of the layout therefore lies between 30 uV and 100 uV at tt and ss, under the 140 uV to 186 uV of noise and far under 0.5 LSB. We take the clock inverter on the axis to be its main cause, since its CLKB column stands on one side only.
+A small systematic offset is left. We ran the extracted comparator alone with its inputs held at ±30 uV to ±300 uV around 1.65 V, at reltol=1e-5, two decisions in a row. It gave OUTP at -100 uV and OUTN at -300 uV at tt and ff, and OUTP at -30 uV and OUTN at -100 uV at ss, in decisions that follow another one. A decision of -50 uV after one of +3 mV or of -3 mV came out the same, so the offset is not a memory of the last decision. The offset of the layout is therefore between 100 uV and 300 uV at tt and ff and between 30 uV and 100 uV at ss, about 0.1 LSB at most. The schematic decided right at ±30 uV at every corner. The first decision after the operating point leaned the other way at ff, towards OUTN by more than 100 uV.

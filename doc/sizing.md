@@ -54,19 +54,22 @@ With a quarter of Cb the gate drive falls under the threshold at the top of the 
 
 ## Comparator
 
-The comparator is a two-stage dynamic one, an NMOS pair on a clocked tail mirror that integrates onto two MIM capacitors, followed by a latch fed through PMOS devices. The 1.65 V common mode leaves 0.73 V of headroom for the single NMOS pair at ss, so no complementary pair is needed.
+The comparator is a two-stage dynamic one, an NMOS pair on a clocked tail mirror that integrates onto two MIM capacitors, followed by a latch fed through PMOS devices. Either latch output pulls both integration nodes down, so the pair's gate charge reaches both top plates alike. The 1.65 V common mode leaves 0.75 V of headroom for the single NMOS pair at ss, so no complementary pair is needed.
 
 | Quantity | Value | From |
 |---|---|---|
-| Pair | one finger of 1.0/0.6 um | kickback Q/(Cu·VREF) under 0.1 LSB |
-| Kickback | 0.072 LSB | one side's full drain swing through the pair |
-| Integration capacitor | 62.4 fF, a 5.95 um plate | noise under 150 uV at every corner |
-| Noise | 149 uV at ss | gm/Id and γ from ngspice |
-| Tail | 0.51 uA from 6 fingers | decision in 150 ns at 0.5 LSB |
-| IBIAS | 84.7 nA | tail over the mirror ratio |
-| Latch τ | 0.24 ns at ss | from ngspice |
+| Pair | two fingers of 1.0/0.6 um a side | flicker noise at most half the 150 uV budget |
+| Flicker noise | 72 uV at ss | 1/f part of .noise through the integration window from 10 kHz |
+| Integration capacitor | 69.8 fF, a 6.3 um plate | noise under 150 uV at every corner |
+| Noise | 150 uV at ss | gm/Id and γ from ngspice, with the flicker part |
+| Tail | 0.57 uA from 6 fingers | decision in 150 ns at 0.5 LSB |
+| IBIAS | 94.8 nA | tail over the mirror ratio |
+| Latch τ | 0.27 ns at ss | from ngspice |
+| Kickback | 0.068, 0.044 and 0.099 LSB at tt, ss and ff | the comparator on two DAC sides, a second simulation |
 
-The noise equation leaves out the latch's own noise, which the preamp gain divides down.
+The pair's drain noise is split into its white part and its 1/f part from .noise at 10 MHz and 100 kHz. The white part gives γ, and the 1/f coefficient K, referred to the input through gm, passes the integration's window sinc²(f·T), so that the two devices add 2K times the integral of sinc²(f·T)/f from cmp_flicker_low up. That lower end, 10 kHz, lies under the noise bench's lowest line, so the sizing counts all the flicker that the S-curve sees. Flicker falls with the pair's area, while the kickback grows with it, and the sizing takes the fewest fingers whose flicker noise is at most half the budget. The integration capacitors and the tail are then sized for the rest.
+
+The kickback model decides once at +0.5 LSB on a deck of the comparator as its schematic draws it, with both inputs on DAC sides whose groups are parked at VCM, and reads the largest differential disturbance of the plates. doc/comparator.md explains why a hand formula of the charge over Ct fails here. The noise equation leaves out the latch's own noise, which the preamp gain divides down.
 
 ## Current
 
@@ -74,8 +77,8 @@ The noise equation leaves out the latch's own noise, which the preamp gain divid
 |---|---|
 | DAC, from VREF | 1.21 uA |
 | DAC decode | 0.45 uA |
-| Comparator and bias | 0.90 uA |
+| Comparator and bias | 1.07 uA |
 | Both switches | 0.58 uA |
-| Total | 3.14 uA, against the 15 uA row |
+| Total | 3.31 uA, against the 15 uA row |
 
 The DAC current is the charge that VREF delivers over 64 conversions of a full-scale sine at 31/64 of fs, with the reset to VCM at the end of each conversion. The two arrays move in opposite directions, so the charges that VCM gives and takes cancel at every step.
