@@ -4,6 +4,8 @@ CI has 60 minutes on a machine of two cores. The tests run one after another on 
 
 With the noise bench in signoff's runs, we ran `.ci/run` in a clean clone with an empty HOME under `taskset -c 0,1`, which gives it two cores of the eight, on the commit that brought the stand-in fix after the noise bench. It took 52 minutes (`make ci took 3119 s`). The tests took 16.5 minutes, signoff's spec check 32 minutes and its faults check 3.7 minutes. That leaves 8 minutes of the hour, so a new bench at three corners needs time found elsewhere first.
 
+On the commit that brings in the comparator's cross pull-downs and its pair of two fingers, the same run under `taskset -c 6,7` took 51.0 minutes (`make ci took 3061 s`), while other simulations kept the other six cores busy. The build, the tests and the layout check took 13.5 minutes together, signoff's spec check 32.7 minutes with the DRC, LVS and PEX of the eleven cells running beside it for their first 9 minutes, and its faults check 4.8 minutes.
+
 On the commit that lays out the DAC with its switch bank, the same run under `taskset -c 6,7` took 44.6 minutes (`make ci took 2675 s`). The tests took 13.5 minutes, signoff's spec check 29.6 minutes with the DRC, LVS and PEX of the eleven cells running beside it for their first 9 minutes, and its faults check 4.3 minutes. Another signoff run shared the machine for the first 20 minutes. On the commit before it, 41a6ebc, the run took 36.1 minutes (`make ci took 2166 s`).
 
 ## Build and tests
