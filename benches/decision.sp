@@ -2,11 +2,13 @@ decision: comparator decision time in sar_front at +0.5 and -0.5 LSB
 
 .param vref_level = 3.3
 .param vcm_level = 1.65
+.param start = 50n
+.param hold = 300n
 .param settle = 200n
+.param track = 500n
 .param edge = 3n
-.param conversion = {1 / fs}
-.param hold = {conversion - t_track}
-.param change = {conversion - 500n}
+.param conversion = {track + settle + t_cycle}
+.param change = {track + settle + t_decide}
 .param ramp = 200n
 
 .include $ROOT/sizing/sar_front.sizes
@@ -17,21 +19,28 @@ vvref vref 0 {vref_level}
 vvcm vcm 0 {vcm_level}
 ibias vdd ibias {cmp_ibias}
 
-* Phases. The bench opens with a hold phase, so that the bootstrap
-* capacitor is full, and drops its first conversion. Each conversion tracks,
-* settles and takes one decision with every group parked at VCM.
-vsample sample 0 pulse(0 {vdd} {hold} {edge} {edge} {t_track - edge} {conversion})
-vclock cmpclk 0 pulse(0 {vdd} {hold + t_track + settle} {edge} {edge} {t_decide - edge} {conversion})
+* Phases. Each conversion tracks, settles and takes one decision with every
+* group parked at VCM. The input moves while the comparator resets. The
+* inputs are held levels, which the switches track in 500 ns where a
+* conversion gives t_track.
+vsample sample 0 pulse(0 {vdd} {hold} {edge} {edge} {track - edge} {conversion})
+vclock cmpclk clockstart pulse(0 {vdd} {hold + track + settle} {edge} {edge} {t_decide - edge} {conversion})
 ven en 0 0
 vdir dir 0 0
 
-* Inputs at +0.5 LSB for the dropped and the second conversion, and at
-* -0.5 LSB for the third
+* CMPCLK starts high and falls early in the short hold phase, so that the
+* bench opens as after a decision. The tail node floats while CMPCLK is low.
+* From the DC operating point it sat at 2.5 V before the first decision at
+* ff, where a decision leaves it near 1.1 V, and that decision came 2.2 ns
+* slow.
+vclockstart clockstart 0 pwl(0 {vdd} {start} {vdd} {start + edge} 0)
+
+* Inputs at +0.5 LSB for the first conversion and -0.5 LSB for the second
 .param quarter = {lsb / 4}
-vinp vinp 0 pwl(0 {vcm_level + quarter} {hold + conversion + change} {vcm_level + quarter}
-+ {hold + conversion + change + ramp} {vcm_level - quarter})
-vinn vinn 0 pwl(0 {vcm_level - quarter} {hold + conversion + change} {vcm_level - quarter}
-+ {hold + conversion + change + ramp} {vcm_level + quarter})
+vinp vinp 0 pwl(0 {vcm_level + quarter} {hold + change} {vcm_level + quarter}
++ {hold + change + ramp} {vcm_level - quarter})
+vinn vinn 0 pwl(0 {vcm_level - quarter} {hold + change} {vcm_level - quarter}
++ {hold + change + ramp} {vcm_level + quarter})
 
 xdut vinp vinn vdd 0 vref vcm ibias sample cmpclk
 + en en en en en en en en en en en
@@ -42,7 +51,16 @@ xdut vinp vinn vdd 0 vref vcm ibias sample cmpclk
 cloadp outp 0 10f
 cloadn outn 0 10f
 
-.csparam stop = {hold + 2 * conversion + t_track + settle + t_cycle}
+* DC path for the held top plates. At t = 0 the sampling switches are off,
+* and with only their leakage to hold the plates every gmin and source
+* stepping method failed at ss. 1 Tohm on a plate's 11.8 pF is 11.8 s, so
+* over this bench it moves a plate held 1.5 V from VCM by under 1 uV, and
+* one held at 0.5 LSB by far less.
+rbleedp xdut.vtop_p vcm 1e12
+rbleedn xdut.vtop_n vcm 1e12
+
+* The run stops once CMPCLK has fallen after the second decision.
+.csparam stop = {hold + conversion + track + settle + t_decide + 2 * edge}
 
 .control
 set num_threads=1
@@ -54,6 +72,13 @@ set num_threads=1
 * at most 2 ns gave the right sense at every corner, and reltol=1e-5 with
 * steps of up to 10 ns gave the same times within 0.2 ns at ff.
 option reltol=1e-5
+
+* Go straight to gmin stepping for the operating point. The direct
+* iteration fails at every corner, and at ff SPARSE kept the ordering it
+* chose there, with nine times the fill-in of tt and ss. The run took 2.4
+* times as long.
+option noopiter
+
 save v(vdd) v(cmpclk) v(outp) v(outn) v(xdut.vtop_p) v(xdut.vtop_n)
 tran 1n $&stop 0 10n
 

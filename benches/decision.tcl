@@ -59,18 +59,18 @@ proc decision::one {data vdd rise fall} {
     return [dict create held [held $data [expr {$rise - $before}]] winner $winner delay $delay]
 }
 
-# Figures of the two measured decisions, the first at +0.5 LSB and the
-# second at -0.5 LSB. A decision of the wrong sense or none gives no time,
-# and then no tdec_ns either.
+# Figures of the two decisions, the first at +0.5 LSB and the second at
+# -0.5 LSB. A decision of the wrong sense or none gives no time, and then no
+# tdec_ns either.
 proc decision::figures {data vdd lsb} {
     set cycles [cycles $data $vdd]
-    if {[llength $cycles] != 3} {
-        error "decision: expected three CMPCLK pulses, found [llength $cycles]"
+    if {[llength $cycles] != 2} {
+        error "decision: expected two CMPCLK pulses, found [llength $cycles]"
     }
     set figures [dict create]
     set notes {}
     set times {}
-    foreach cycle [lrange $cycles 1 end] name {pos neg} sign {+ -} expected {outp outn} {
+    foreach cycle $cycles name {pos neg} sign {+ -} expected {outp outn} {
         set result [one $data $vdd {*}$cycle]
         dict set figures held_${name}_lsb [expr {[dict get $result held] / $lsb}]
         set winner [dict get $result winner]

@@ -16,17 +16,16 @@ proc kickback::peak {data rise cycle} {
     return [measure::greatest [list [expr {$greatest - $held}] [expr {$held - $least}]]]
 }
 
-# Kickback figures in LSB. The conversions after the dropped one hold +0.5
-# LSB, -0.5 LSB, the positive end and the negative end, with two decisions
-# each.
+# Kickback figures in LSB. The conversions hold +0.5 LSB and -0.5 LSB with
+# one decision each, and the positive end and the negative end with two.
 proc kickback::figures {data vdd lsb cycle} {
     set cycles [decision::cycles $data $vdd]
-    if {[llength $cycles] != 10} {
-        error "kickback: expected ten CMPCLK pulses, found [llength $cycles]"
+    if {[llength $cycles] != 6} {
+        error "kickback: expected six CMPCLK pulses, found [llength $cycles]"
     }
     set figures [dict create]
     set notes {}
-    foreach index {2 4} name {pos neg} sign {+ -} expected {outp outn} {
+    foreach index {0 1} name {pos neg} sign {+ -} expected {outp outn} {
         set rise [lindex $cycles $index 0]
         dict set figures held_${name}_lsb [expr {[decision::held $data [expr {$rise - $decision::before}]] / $lsb}]
         dict set figures peak_${name}_lsb [expr {[peak $data $rise $cycle] / $lsb}]
@@ -35,7 +34,7 @@ proc kickback::figures {data vdd lsb cycle} {
             lappend notes "the decision at ${sign}0.5 LSB gave $winner, not $expected"
         }
     }
-    foreach index {6 8} name {pos neg} {
+    foreach index {2 4} name {pos neg} {
         set first [expr {[lindex $cycles $index 0] - $decision::before}]
         set second [expr {[lindex $cycles [expr {$index + 1}] 0] - $decision::before}]
         set held [decision::held $data $first]

@@ -1,13 +1,18 @@
 source [file join [file dirname [info script]] decision.tcl]
 
 namespace eval noise {
-    # Inner nets and the pair's noise contributions as the schematic names
-    # them. The extracted netlist is flat and names its nets and devices
-    # differently, so the layout's names go here.
-    variable nets [dict create dp xdut.xcmp.dp dn xdut.xcmp.dn tail xdut.xcmp.tail \
-        top_p xdut.vtop_p top_n xdut.vtop_n]
-    variable devices [dict create p onoise_n.xdut.xcmp.xinp.nsg13_hv_nmos \
-        n onoise_n.xdut.xcmp.xinn.nsg13_hv_nmos]
+    # Inner nets and the pair's noise contributions, for the comparator
+    # carved out of the netlist and for the whole block. The extracted
+    # netlist is flat and names its nets and devices differently, so the
+    # layout's names go here.
+    variable layouts {
+        carved {dp xcmp.dp dn xcmp.dn tail xcmp.tail top_p topp top_n topn
+            device_p onoise_n.xcmp.xinp.nsg13_hv_nmos device_n onoise_n.xcmp.xinn.nsg13_hv_nmos}
+        block {dp xdut.xcmp.dp dn xdut.xcmp.dn tail xdut.xcmp.tail top_p xdut.vtop_p top_n xdut.vtop_n
+            device_p onoise_n.xdut.xcmp.xinp.nsg13_hv_nmos device_n onoise_n.xdut.xcmp.xinn.nsg13_hv_nmos}
+    }
+    variable nets {}
+    variable devices {}
 
     # Noise sources. Samples every 5 ns with lines up to 25 MHz keep the
     # interpolation's images far from the band, and a window of 140 ns
@@ -15,12 +20,13 @@ namespace eval noise {
     variable step 5e-9
     variable band 25e6
 
-    # S-curve, with steps of at most 10 ns. A decision costs 6 s to 10 s of
-    # ngspice here, so we take 12 at each offset where the plan's short form
-    # takes 40, which keeps three corners within CI's time.
-    variable offsets {0 3 -2 1 -3 2 -1}
-    variable decisions 12
-    variable dropped 2
+    # S-curve, with steps of at most 10 ns. Every decision takes a new
+    # offset, in multiples of the predicted sigma, in an order shuffled with
+    # the run's seed. Decisions 300 ns apart share most of the pair's
+    # flicker noise, so a block of decisions at one offset acts like one
+    # draw of a slow offset.
+    variable offsets {-1.5 -1 -0.5 0.5 1 1.5}
+    variable repeats 34
     variable longest 10e-9
 
     # The S-curve clocks the comparator faster than a conversion does. Only
@@ -28,6 +34,14 @@ namespace eval noise {
     # decide and 100 ns to reset the run takes half as long.
     variable evaluate 200e-9
     variable cycle 300e-9
+    variable first_rise 100e-9
+
+    # Plate levels. While CMPCLK is low, a conductance pulls each plate to
+    # its next level and then ramps to zero in 3 ns, which leaves no charge
+    # behind. The whole block's plates hold this far under VCM once its
+    # switches open, 5 ns before the decision bench's decisions.
+    variable conductance 1e-2
+    variable held_drop {tt 1.54e-3 ss 1.42e-3 ff 1.72e-3}
 
     # Source check, bands of the sources' own spectrum
     variable check_bands {{2e5 1e6} {1e6 5e6} {5e6 1e7} {1e7 2.5e7}}
@@ -288,25 +302,120 @@ proc noise::header {title} {
     return [list $title ".include $env(SIGNOFF_HEADER)"]
 }
 
-proc noise::circuit {clock} {
+# The comparator on its plates. Carved, it is the netlist's comparator with
+# each plate's units as one cap_cmim on VCM and the sampling switch's device
+# held off on the plate. Whole, it is sar_front with its switches held off
+# and every group parked at VCM. Either way the plates' inputs are the
+# nodes levelp and leveln, which the S-curve drives.
+proc noise::circuit {mode network clock} {
     global env
-    return [list ".include $env(SIGNOFF_NETLIST)" \
+    set lines [list ".include $env(SIGNOFF_NETLIST)" \
         ".include [file normalize sizing/sar_front.sizes]" \
         "vvdd vdd 0 {vdd}" "vvref vref 0 {vref}" "vvcm vcm 0 {vcm}" \
-        "ibias vdd ibias {cmp_ibias}" "ven en 0 0" "vdir dir 0 0" \
-        "xdut vinp vinn vdd 0 vref vcm ibias sample cmpclk [lrepeat 11 en] [lrepeat 11 dir] outp outn sar_front" \
-        "cloadp outp 0 10f" "cloadn outn 0 10f" {*}$clock]
+        "ibias vdd ibias {cmp_ibias}"]
+    if {$mode eq "carved"} {
+        dict with network {}
+        foreach side {p n} {
+            lappend lines "xunits$side top$side vcm cap_cmim w=$unit_w l=$unit_l m=$units" \
+                [string map [list @input level$side @top top$side] $switch]
+        }
+        lappend lines "xcmp topp topn cmpclk outp outn ibias vdd 0 comparator"
+    } else {
+        lappend lines "vsample sample 0 0" "ven en 0 0" "vdir dir 0 0" \
+            "xdut levelp leveln vdd 0 vref vcm ibias sample cmpclk [lrepeat 11 en] [lrepeat 11 dir] outp outn sar_front"
+    }
+    return [concat $lines [list "cloadp outp 0 10f" "cloadn outn 0 10f"] $clock]
+}
+
+# The plates' network, read out of the netlist: the units on the DAC's top
+# plate, all of one size, and the sampling switch's device on its output,
+# written with @input and @top for its terminals and its gate on VSS.
+proc noise::network {path} {
+    if {![file readable $path]} {
+        error "noise: no netlist at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    set cells [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+            dict set cells $name [dict create ports [string toupper $ports] lines {}]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set name ""
+        } elseif {$name ne "" && [regexp {^[Xx]} $line]} {
+            dict with cells $name {lappend lines $line}
+        }
+    }
+    foreach cell {comparator cdac_array bootsw} {
+        if {![dict exists $cells $cell]} {
+            error "noise: the netlist $path has no subcircuit $cell"
+        }
+    }
+
+    # Units
+    set units 0
+    set sizes {}
+    foreach line [dict get $cells cdac_array lines] {
+        if {[regexp -nocase {^\S+\s+TOP\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s*$} $line -> w l]} {
+            incr units
+            lappend sizes [list $w $l]
+        }
+    }
+    if {$units == 0} {
+        error "noise: the netlist's cdac_array has no cap_cmim on TOP"
+    }
+    if {[llength [lsort -unique $sizes]] != 1} {
+        error "noise: the units on TOP come in [llength [lsort -unique $sizes]] sizes"
+    }
+    lassign [lindex $sizes 0] unit_w unit_l
+
+    # Switch
+    set ports [dict get $cells bootsw ports]
+    if {[llength $ports] != 5} {
+        error "noise: bootsw has the ports $ports, expected VIN VOUT SAMPLE VDD VSS"
+    }
+    lassign $ports input output - - ground
+    set found {}
+    foreach line [dict get $cells bootsw lines] {
+        set fields [split [regsub -all {\s+} [string trim $line] " "] " "]
+        lassign $fields instance drain gate source bulk model
+        if {[string toupper $drain] eq $output || [string toupper $source] eq $output} {
+            lappend found $fields
+        }
+    }
+    if {[llength $found] != 1} {
+        error "noise: bootsw has [llength $found] devices on its output $output, expected the switch alone"
+    }
+    set fields [lindex $found 0]
+    lassign $fields instance drain gate source bulk model
+    set map [dict create $output @top $input @input $ground 0]
+    set terminals {}
+    foreach node [list $drain $source] {
+        set key [string toupper $node]
+        if {![dict exists $map $key]} {
+            error "noise: the switch $instance joins $node, not the bootsw's input and output"
+        }
+        lappend terminals [dict get $map $key]
+    }
+    if {[string toupper $bulk] ne $ground} {
+        error "noise: the switch $instance has its bulk on $bulk, not on $ground"
+    }
+    set switch [join [concat xswitch@top [lindex $terminals 0] 0 [lindex $terminals 1] 0 [lrange $fields 5 end]] " "]
+    return [dict create units $units unit_w $unit_w unit_l $unit_l switch $switch]
 }
 
 # The static case: CMPCLK high with the top plates at VCM, the integration
 # nodes held half a swing under VDD and, once its level is known, the tail
 # held too. Each pair device's drain noise then flows whole into the sense
 # of its own drain.
-proc noise::static {corner tail} {
+proc noise::static {mode network corner tail} {
     variable nets
     set swing "cmp_swing_$corner"
-    set lines [circuit [list "vclock cmpclk 0 {vdd}"]]
-    lappend lines "vsample sample 0 0" "vinp vinp 0 {vcm}" "vinn vinn 0 {vcm}" \
+    set lines [circuit $mode $network [list "vclock cmpclk 0 {vdd}"]]
+    lappend lines "vlevelp levelp 0 {vcm}" "vleveln leveln 0 {vcm}" \
         "vtopp [dict get $nets top_p] 0 dc {vcm} ac 1" "vtopn [dict get $nets top_n] 0 dc {vcm} ac 1" \
         "vlevel level 0 {vdd - $swing / 2}" \
         "vholdp level [dict get $nets dp] 0" "vholdn level [dict get $nets dn] 0" \
@@ -361,68 +470,127 @@ proc noise::printed {text name} {
 
 # S-curve
 
-# Phases of the S-curve transient. After the hold phase, each offset is
-# tracked once and decided on noise::decisions times.
-proc noise::phases {sizes} {
+# The S-curve's timeline. The offsets, each a multiple of the predicted
+# sigma, repeat noise::repeats times in an order shuffled with rand(), so a
+# fixed srand() gives the same order. Each decision's plates are set while
+# CMPCLK is low before it: the levels step 5 ns after CMPCLK falls, the
+# conductance pulls the plates to them from 10 ns to 80 ns, ramps to zero
+# in 3 ns, and CMPCLK rises 17 ns later. The first decision's levels are
+# set from the start.
+proc noise::schedule {sigma vcm} {
     variable offsets
-    variable decisions
-    variable dropped
-    variable cycle
+    variable repeats
     variable evaluate
-    set edge 3e-9
-    set settle 200e-9
-    set track [table::get $sizes t_track]
-    set conversion [expr {1.0 / [table::get $sizes fs]}]
-    set vdd [table::get $sizes vdd]
-
-    # The dropped conversion tracks the first offset and decides on it a
-    # few times, as the blocks after it do.
-    set time [expr {$conversion - $track}]
-    set blocks {}
-    foreach offset [concat [lindex $offsets 0] $offsets] count [concat $dropped [lrepeat [llength $offsets] $decisions]] {
-        lappend blocks [list $offset $count $time]
-        set time [expr {$time + $track + $settle + $count * $cycle}]
-    }
-
-    set sample {0 0}
-    set clock {0 0}
-    foreach block $blocks {
-        lassign $block offset count begin
-        lappend sample $begin 0 [expr {$begin + $edge}] $vdd \
-            [expr {$begin + $track}] $vdd [expr {$begin + $track + $edge}] 0
-        for {set index 0} {$index < $count} {incr index} {
-            set rise [expr {$begin + $track + $settle + $index * $cycle}]
-            lappend clock $rise 0 [expr {$rise + $edge}] $vdd \
-                [expr {$rise + $evaluate}] $vdd [expr {$rise + $evaluate + $edge}] 0
+    variable cycle
+    variable conductance
+    variable first_rise
+    foreach {name value} [list sigma $sigma vcm $vcm] {
+        if {[measure::number $value] eq "" || $value <= 0} {
+            error "noise: the S-curve's $name must be a number above zero, not $value"
         }
     }
-    return [dict create blocks $blocks sample $sample clock $clock stop $time]
+    set edge 3e-9
+    set start $first_rise
+
+    # Order
+    set order {}
+    foreach offset $offsets {
+        for {set index 0} {$index < $repeats} {incr index} {
+            lappend order [list [expr {rand()}] $offset]
+        }
+    }
+    set order [lmap entry [lsort -real -index 0 $order] {lindex $entry 1}]
+
+    # Sources
+    set first [expr {[lindex $order 0] * $sigma / 2.0}]
+    set positive [list 0 [expr {$vcm + $first}]]
+    set negative [list 0 [expr {$vcm - $first}]]
+    set gate [list 0 $conductance [expr {$start - 20e-9}] $conductance [expr {$start - 17e-9}] 0]
+    set clock {0 0}
+    set index 0
+    foreach offset $order {
+        set rise [expr {$start + $index * $cycle}]
+        set fall [expr {$rise + $evaluate}]
+        lappend clock $rise 0 [expr {$rise + $edge}] 1 [expr {$fall}] 1 [expr {$fall + $edge}] 0
+        incr index
+        if {$index < [llength $order]} {
+            set half [expr {[lindex $order $index] * $sigma / 2.0}]
+            set step [expr {$fall + 5e-9}]
+            lappend positive $step [lindex $positive end] [expr {$step + 2e-9}] [expr {$vcm + $half}]
+            lappend negative $step [lindex $negative end] [expr {$step + 2e-9}] [expr {$vcm - $half}]
+            set next [expr {$start + $index * $cycle}]
+            lappend gate [expr {$fall + 10e-9}] 0 [expr {$fall + 11e-9}] $conductance \
+                [expr {$next - 20e-9}] $conductance [expr {$next - 17e-9}] 0
+        }
+    }
+    set stop [expr {$start + [llength $order] * $cycle}]
+    return [dict create order $order clock $clock positive $positive negative $negative gate $gate stop $stop]
+}
+
+# Length of the S-curve's transient
+proc noise::duration {} {
+    variable offsets
+    variable repeats
+    variable cycle
+    variable first_rise
+    return [expr {$first_rise + [llength $offsets] * $repeats * $cycle}]
 }
 
 proc noise::pwl {name node points} {
     set lines [list "$name $node 0 pwl("]
     foreach {time value} $points {
-        lappend lines [format "+ %.9g %.6g" $time $value]
+        lappend lines [format "+ %.9g %.9g" $time $value]
     }
     lappend lines "+ )"
     return $lines
 }
 
-# Inputs step to each offset as its track phase starts.
-proc noise::inputs {phases sigma vcm} {
-    set ramp 100e-9
-    set positive [list 0 [expr {$vcm + [lindex [dict get $phases blocks] 0 0] * $sigma / 2.0}]]
-    set negative [list 0 [expr {$vcm - [lindex [dict get $phases blocks] 0 0] * $sigma / 2.0}]]
-    set level [lindex [dict get $phases blocks] 0 0]
-    foreach block [lrange [dict get $phases blocks] 1 end] {
-        lassign $block offset - begin
-        foreach {list sign} {positive 1 negative -1} {
-            lappend $list $begin [expr {$vcm + $sign * $level * $sigma / 2.0}] \
-                [expr {$begin + $ramp}] [expr {$vcm + $sign * $offset * $sigma / 2.0}]
-        }
-        set level $offset
+# Sources of the S-curve: CMPCLK, the plates' levels and the conductance
+# that sets the plates, a B source on each plate.
+proc noise::drive {schedule vdd} {
+    variable nets
+    set clock [lmap {time value} [dict get $schedule clock] {list $time [expr {$value * $vdd}]}]
+    return [concat [pwl vclock cmpclk [concat {*}$clock]] \
+        [pwl vlevelp levelp [dict get $schedule positive]] \
+        [pwl vleveln leveln [dict get $schedule negative]] \
+        [pwl vgate gate [dict get $schedule gate]] \
+        [list "bsetp 0 [dict get $nets top_p] i = v(gate) * (v(levelp) - v([dict get $nets top_p]))" \
+        "bsetn 0 [dict get $nets top_n] i = v(gate) * (v(leveln) - v([dict get $nets top_n]))"]]
+}
+
+# One window around each decision, from its held level 10 ns before CMPCLK
+# rises to 10 ns after it falls. Each window holds a single cycle, so the
+# decisions are read window by window rather than over the whole record.
+proc noise::windows {schedule} {
+    set windows {}
+    foreach {rise - - - fall - - -} [lrange [dict get $schedule clock] 2 end] {
+        lappend windows [list [expr {$rise - 10e-9}] [expr {$fall + 13e-9}]]
     }
-    return [concat [pwl vinp vinp $positive] [pwl vinn vinn $negative]]
+    return $windows
+}
+
+# The part of a waveform dict from one time to another, found by bisection
+proc noise::slice {data from to} {
+    set times [dict get $data time]
+    set first [expr {max([lsearch -sorted -real -bisect $times $from], 0)}]
+    set last [lsearch -sorted -real -bisect $times $to]
+    if {$last < 0 || $first >= $last || [lindex $times $last] < $from} {
+        error "noise: the data holds no points from $from s to $to s"
+    }
+    if {$last < [llength $times] - 1} {
+        incr last
+    }
+    return [dict map {name values} $data {lrange $values $first $last}]
+}
+
+# The S-curve's decisions, one a line: the nominal offset in predicted
+# sigma, the held differential in uV and 1 for OUTP or 0 for OUTN
+proc noise::write_decisions {path result} {
+    set channel [open $path w]
+    foreach level [dict get $result levels] offset [dict get $result offsets] one [dict get $result ones] {
+        puts $channel [format "%5s %10.3f %d" $level [expr {$offset * 1e6}] $one]
+    }
+    close $channel
 }
 
 # Decisions of the counted cycles, 1 for OUTP, 0 for OUTN, with the held
@@ -456,30 +624,42 @@ proc noise::decisions {data vdd skip nominal per} {
 
 # Main
 
-proc noise::main {} {
+# Called with no argument, the bench decides on the comparator carved out
+# of the netlist. With "block" it decides on the whole sar_front instead,
+# with the same sources and timeline, which checks the carving.
+proc noise::main {{mode carved}} {
     global env
+    variable layouts
     variable nets
     variable devices
     variable step
     variable band
     variable longest
-    variable offsets
-    variable decisions
-    variable dropped
     variable check_bands
     variable noise_grid
+    variable held_drop
 
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} {
             error "noise: $name is not set, run this as a command bench under signoff"
         }
     }
+    if {![dict exists $layouts $mode]} {
+        error "noise: unknown mode \"$mode\", expected carved or block"
+    }
+    set layout [dict get $layouts $mode]
+    set nets [dict filter $layout key dp dn tail top_p top_n]
+    set devices [dict create p [dict get $layout device_p] n [dict get $layout device_n]]
+    set network [network $env(SIGNOFF_NETLIST)]
     set corner $env(SIGNOFF_CORNER)
+    if {![dict exists $held_drop $corner]} {
+        error "noise: no held level for the corner $corner"
+    }
     set sizes [table::read sizing/sar_front.sizes]
     set figures [dict create]
 
     # Operating point of the static case
-    set lines [concat [header "noise: static operating point"] [static $corner ""] [list .control \
+    set lines [concat [header "noise: static operating point"] [static $mode $network $corner ""] [list .control \
         "set num_threads=1" op \
         "let tail_level = v([dict get $nets tail])" "let drain_p = i(vholdp)" "let drain_n = i(vholdn)" \
         {echo "tail_level = $&tail_level"} {echo "drain_p = $&drain_p"} {echo "drain_n = $&drain_n"} .endc]]
@@ -489,19 +669,20 @@ proc noise::main {} {
     dict set figures pair_current_na [expr {$drain * 1e9}]
 
     # .noise of each pair device into its own drain
-    set lines [concat [header "noise: static .noise"] [static $corner $tail] [list .control \
+    set lines [concat [header "noise: static .noise"] [static $mode $network $corner $tail] [list .control \
         "set num_threads=1" "set filetype=ascii" \
         "noise v(sensep) vtopp $noise_grid 1" "setplot noise1" "write noise_p.raw all" \
         "noise v(sensen) vtopn $noise_grid 1" "setplot noise3" "write noise_n.raw all" .endc]]
     simulate noise_static $lines
 
     # Sources, one record long enough for the S-curve
-    set phases [phases $sizes]
     set count 4
-    while {$count * $step < [dict get $phases stop]} {
+    while {$count * $step < [duration]} {
         set count [expr {$count * 2}]
     }
     set lowest [expr {1.0 / ($count * $step)}]
+    dict set figures record_us [expr {$count * $step * 1e6}]
+    dict set figures lowest_khz [expr {$lowest * 1e-3}]
     expr {srand([seed [array get env SIGNOFF_SEED] $env(SIGNOFF_HEADER)])}
     set model 0.0
     set capacitance [table::get $sizes cmp_cint]
@@ -531,7 +712,7 @@ proc noise::main {} {
 
     # Sources in place: with drains and tail held, each sense must carry its
     # own source's current and nothing of the other's.
-    set lines [concat [header "noise: sources in the static case"] [static $corner $tail] [sources $waveforms] \
+    set lines [concat [header "noise: sources in the static case"] [static $mode $network $corner $tail] [sources $waveforms] \
         [list .control "set num_threads=1" "save v(noisep) v(noisen) i(vholdp) i(vholdn)" \
         "tran $step [expr {400 * $step}] 0 $step" \
         "linearize v(noisep) v(noisen) i(vholdp) i(vholdn)" \
@@ -594,28 +775,34 @@ proc noise::main {} {
     }
     dict set figures psd_error_pct [measure::greatest $errors]
 
-    # S-curve. A charge tolerance of 1e-13 C takes a quarter of the Newton
-    # iterations off a decision. With the sources at zero it put all but one
-    # of 36 decisions at 20 uV to 60 uV on the right side, where 1e-12 C put
-    # 4 of 24 at 40 uV and 60 uV on the wrong one. A current tolerance of
-    # 1e-10 A saved as much again but stopped the run at ff with a timestep
-    # too small at the bias node.
+    # S-curve
     set vdd [table::get $sizes vdd]
-    set lines [concat [header "noise: S-curve of the comparator in sar_front"] \
-        [circuit [pwl vclock cmpclk [dict get $phases clock]]] \
-        [pwl vsample sample [dict get $phases sample]] \
-        [inputs $phases $model [table::get $sizes vcm]] \
+    set schedule [schedule $model [expr {[table::get $sizes vcm] - [dict get $held_drop $corner]}]]
+    set lines [concat [header "noise: S-curve of the comparator, $mode"] \
+        [circuit $mode $network [drive $schedule $vdd]] \
         [sources $waveforms] \
-        [list .control "set num_threads=1" "option reltol=1e-5 chgtol=1e-13" \
+        [list .control "set num_threads=1" "option reltol=1e-5" \
         "save v(vdd) v(cmpclk) v(outp) v(outn) v([dict get $nets top_p]) v([dict get $nets top_n])" \
-        "tran 1n [dict get $phases stop] 0 $longest" \
+        "tran 1n [dict get $schedule stop] 0 $longest" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata scurve.data v(vdd) v(cmpclk) v(outp) v(outn) v([dict get $nets top_p]) v([dict get $nets top_n])" .endc]]
     simulate noise_scurve $lines
     set data [measure::read_columns [file join $env(SIGNOFF_DIR) scurve.data] \
         [list v(vdd) v(cmpclk) v(outp) v(outn) v([dict get $nets top_p]) v([dict get $nets top_n])]]
-    set result [decisions $data $vdd $dropped $offsets $decisions]
+    foreach side {p n} {
+        dict set data v(xdut.vtop_$side) [dict get $data v([dict get $nets top_$side])]
+    }
+    set result [dict create offsets {} ones {} levels {} undecided 0]
+    foreach window [windows $schedule] offset [dict get $schedule order] {
+        set part [decisions [slice $data {*}$window] $vdd 0 [list $offset] 1]
+        foreach key {offsets ones levels} {
+            dict lappend result $key {*}[dict get $part $key]
+        }
+        dict incr result undecided [dict get $part undecided]
+    }
     dict set figures undecided [dict get $result undecided]
+    write_decisions [file join $env(SIGNOFF_DIR) decisions.txt] $result
+
 
     # Share of ones and mean held differential at each nominal offset
     set index 0
@@ -640,6 +827,7 @@ proc noise::main {} {
         puts "noise: [dict get $result undecided] decisions were not taken while CMPCLK was high, so no S-curve fit"
     }
 
+    dict set figures decisions [llength [dict get $result ones]]
     measure::print $figures
 }
 
@@ -663,4 +851,4 @@ proc noise::transfer {source sensed} {
     return [expr {$product / $square}]
 }
 
-measure::run_script [info script] noise::main
+measure::run_script [info script] {noise::main {*}$argv}

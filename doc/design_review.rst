@@ -205,7 +205,9 @@ or run that now covers it. Where that part does not exist yet, the entry says
      - The kickback bench at three corners gives 0.068, 0.052 and
        0.101 LSB, and 0.99, 0.98 and 1.02 times the model (`signoff sim
        signoff/sar_front.toml kickback --schematic` on the commit that
-       brings in the cross pull-downs).
+       brings in the cross pull-downs). The bench rebuilt for its cost
+       gives 0.070, 0.042 and 0.101 LSB, and 1.02, 0.96 and 1.02 times the
+       model.
 
 Review of the repaired comparator
 ---------------------------------
@@ -272,6 +274,62 @@ drops CMPCLK, while CMPCLK is still high, so it does not. The tail carries
 output fingers sit at a higher VDS than the diode, which the decision model
 already names. The cdac pins EN0 to EN10 run in the order that sar_front
 wires them.
+
+Review of the plan as changed
+-----------------------------
+
+A reviewer read the plan as changed by the review of the first laid-out
+blocks, with the work items built on it, and a trial of the carved noise
+bench followed. These findings bear on the comparator's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR19
+     - high
+     - The simulation budget did not add up. The benches of the plan came
+       to about 165 core-minutes on two cores against 120, with the noise
+       bench on the whole block alone at 42 core-minutes on the schematic.
+     - The noise row is measured on the comparator carved out of the
+       netlist, checked once against the whole block. The decision and
+       kickback benches take short conversions, and the serial steps count
+       twice.
+     - On two cores, the decision and kickback benches took 1.7 and 3.8
+       core-minutes for three corners on the schematic, and the noise bench
+       with 204 decisions a corner 3.2 (doc/ci_budget.md, Benches of the
+       rows).
+   * - DR21
+     - medium
+     - With 25 to 33 decisions a corner the S-curve's σ scatters by 22% to
+       30% from seed to seed, so 6% to 12% of seeds fail the 250 uV row at
+       ss for a comparator that meets it.
+     - The S-curve on the carved comparator takes 204 decisions a corner.
+     - The noise bench's σ over six seeds at tt and ss scatters by 14%
+       (doc/comparator.md, Scatter from seed to seed), runs of
+       `tclsh benches/noise.tcl` with SIGNOFF_SEED of 2 to 6 in copies of
+       signoff's run folders.
+   * - DR23
+     - high
+     - The S-curve took its decisions in blocks at each offset. Decisions
+       300 ns apart share most of the pair's flicker noise, so a block acts
+       like one draw of a slow offset. A trial gave σ of 28.4 uV with 10
+       decisions in a row at each offset, and 133.6 uV and 149.9 uV with the
+       same blocks moved to later parts of the record, against 139.3 uV
+       with a new offset every decision.
+     - Each decision takes a new offset, in an order shuffled with the
+       run's seed over the whole record of 81.92 us, whose lowest line lies
+       at 12.2 kHz. The scatter of σ is measured over several seeds.
+     - benches/noise.tcl, with its schedule checked in tests/tcl/noise.tcl.
+       On the carved comparator at tt, the whole sar_front with the same
+       seed and timeline took all 204 decisions the same way, with σ of
+       95.07 uV against 95.38 uV (doc/comparator.md, Carving against the
+       whole block).
 
 Second review
 -------------

@@ -170,19 +170,19 @@ harness::case one_held_before_clock {
 
 # Figures of the decision bench
 
-# Three pulses, the second at +0.5 LSB and the third at -0.5 LSB, with the
+# Two pulses, the first at +0.5 LSB and the second at -0.5 LSB, with the
 # given output edges in ns after each rise.
 proc decision_data {positive negative} {
     global lsb
     set outp {}
     set outn {}
-    foreach {decision rise} [list $positive 60 $negative 110] {
+    foreach {decision rise} [list $positive 10 $negative 60] {
         lassign $decision sense after
         if {$sense ne "none"} {
             lappend $sense [list [expr {$rise + $after}] [expr {$rise + 30}]]
         }
     }
-    waveforms 160 {{10 40} {60 90} {110 140}} $outp $outn [list 0.0 50 [expr {$lsb / 2}] 100 [expr {-$lsb / 2}]]
+    waveforms 110 {{10 40} {60 90}} $outp $outn [list [expr {$lsb / 2}] 50 [expr {-$lsb / 2}]]
 }
 
 proc decision_figures {positive negative} {
@@ -211,21 +211,22 @@ harness::case figures_no_decision {
     decision_figures {outp 12} {none 0}
 } {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_pos_ns 12} {{no decision at -0.5 LSB while CMPCLK was high}}}
 
-# OUTN wins the first pulse, which is no measured decision.
-harness::case figures_first_dropped {
-    set held [list 0.0 50 [expr {$lsb / 2}] 100 [expr {-$lsb / 2}]]
-    set data [waveforms 160 {{10 40} {60 90} {110 140}} {{72 90}} {{25 40} {118 140}} $held]
+# The bench opens with CMPCLK high, as after a decision, and its first
+# fall is no pulse.
+harness::case figures_clock_starts_high {
+    set data [decision_data {outp 12} {outn 8}]
+    dict set data v(cmpclk) [lreplace [dict get $data v(cmpclk)] 0 0 $vdd]
     lassign [decision::figures $data $vdd $lsb] figures notes
     list [rounded $figures] $notes
 } {{held_neg_lsb -0.5 held_pos_lsb 0.5 tdec_neg_ns 8 tdec_ns 12 tdec_pos_ns 12} {}}
 
-harness::refuses figures_two_pulses {
-    decision::figures [waveforms 100 {{10 40} {60 90}}] $vdd $lsb
-} {decision: expected three CMPCLK pulses, found 2}
+harness::refuses figures_one_pulse {
+    decision::figures [waveforms 100 {{10 40}}] $vdd $lsb
+} {decision: expected two CMPCLK pulses, found 1}
 
-harness::refuses figures_four_pulses {
-    decision::figures [waveforms 200 {{10 40} {60 90} {110 140} {160 190}}] $vdd $lsb
-} {decision: expected three CMPCLK pulses, found 4}
+harness::refuses figures_three_pulses {
+    decision::figures [waveforms 160 {{10 40} {60 90} {110 140}}] $vdd $lsb
+} {decision: expected two CMPCLK pulses, found 3}
 
 harness::refuses figures_missing_column {
     set data [decision_data {outp 12} {outn 8}]
@@ -284,20 +285,21 @@ harness::case peak_outside_window {
 
 # Kickback figures
 
-# Ten pulses 50 ns apart. After the dropped conversion come +0.5 LSB,
-# -0.5 LSB, the positive end and the negative end. Spikes and left errors
-# are given in LSB.
-proc kickback_data {spike_pos spike_neg left_pos left_neg {pulses 10} {outp {{130 140}}}} {
+# Eight pulses 50 ns apart, two each at +0.5 LSB, -0.5 LSB, the positive
+# end and the negative end. Spikes and left errors are given in LSB.
+# Pulses 100 apart, each with a window of 50 for its peak, and the held
+# level moving only between the windows
+proc kickback_data {spike_pos spike_neg left_pos left_neg {pulses 6} {outp {{30 40}}}} {
     global lsb
     set cycles {}
     for {set index 0} {$index < $pulses} {incr index} {
-        set rise [expr {20 + 50 * $index}]
+        set rise [expr {20 + 100 * $index}]
         lappend cycles [list $rise [expr {$rise + 20}]]
     }
-    set held [list 0.0 100 [expr {$lsb / 2}] 200 [expr {-$lsb / 2}] 300 1.0 \
-        350 [expr {1.0 + $left_pos * $lsb}] 400 -1.0 450 [expr {-1.0 - $left_neg * $lsb}]]
-    set spikes [list [list 125 [expr {$spike_pos * $lsb}]] [list 225 [expr {-$spike_neg * $lsb}]]]
-    waveforms 520 $cycles $outp {{230 240}} $held $spikes
+    set held [list [expr {$lsb / 2}] 80 [expr {-$lsb / 2}] 180 1.0 \
+        280 [expr {1.0 + $left_pos * $lsb}] 380 -1.0 480 [expr {-1.0 - $left_neg * $lsb}]]
+    set spikes [list [list 25 [expr {$spike_pos * $lsb}]] [list 125 [expr {-$spike_neg * $lsb}]]]
+    waveforms [expr {20 + 100 * $pulses}] $cycles $outp {{130 140}} $held $spikes
 }
 
 proc kickback_figures {args} {
@@ -324,12 +326,22 @@ harness::case kickback_held {
 } {0.5 -0.5}
 
 harness::case kickback_no_decision {
-    lindex [kickback_figures 0.08 0.03 0.05 0.02 10 {}] 1
+    lindex [kickback_figures 0.08 0.03 0.05 0.02 6 {}] 1
 } {{the decision at +0.5 LSB gave none, not outp}}
 
-harness::refuses kickback_nine_pulses {
-    kickback::figures [kickback_data 0.08 0.03 0.05 0.02 9] $vdd $lsb 50e-9
-} {kickback: expected ten CMPCLK pulses, found 9}
+harness::refuses kickback_five_pulses {
+    kickback::figures [kickback_data 0.08 0.03 0.05 0.02 5] $vdd $lsb 50e-9
+} {kickback: expected six CMPCLK pulses, found 5}
+
+harness::refuses kickback_seven_pulses {
+    kickback::figures [kickback_data 0.08 0.03 0.05 0.02 7] $vdd $lsb 50e-9
+} {kickback: expected six CMPCLK pulses, found 7}
+
+harness::refuses kickback_missing_column {
+    set data [kickback_data 0.08 0.03 0.05 0.02]
+    dict unset data v(xdut.vtop_n)
+    kickback::figures $data $vdd $lsb 50e-9
+} {*v(xdut.vtop_n)*}
 
 # Raw files
 
@@ -610,62 +622,6 @@ harness::case transfer_constant {
     catch {noise::transfer [lrepeat 11 0.1] $ramp_source} message
     set message
 } {noise: the source does not move}
-
-# S-curve phases
-
-proc rising {points} {
-    global vdd
-    set count 0
-    set previous 0.0
-    foreach {time value} $points {
-        if {$previous < $vdd / 2 && $value >= $vdd / 2} {
-            incr count
-        }
-        set previous $value
-    }
-    return $count
-}
-
-# Blocks of the S-curve as the plain timing places them, 8 us of hold, one
-# dropped conversion of 2 us track, 200 ns settle and the dropped cycles,
-# then 7 offsets of 2 us track, 200 ns settle and noise::decisions cycles. The S-curve
-# clocks faster than a conversion, so a cycle is noise::cycle rather than
-# t_cycle.
-proc block_starts {} {
-    set first [expr {8e-6 + 2e-6 + 200e-9 + $noise::dropped * $noise::cycle}]
-    set starts [list 8e-6 $first]
-    for {set index 1} {$index <= 7} {incr index} {
-        lappend starts [expr {$first + $index * (2e-6 + 200e-9 + $noise::decisions * $noise::cycle)}]
-    }
-    return $starts
-}
-
-harness::case phases_counts {
-    set phases [noise::phases $sizes]
-    list [rising [dict get $phases clock]] [rising [dict get $phases sample]] \
-        [near [dict get $phases stop] [lindex [block_starts] end] 1e-12]
-} [list [expr {$noise::dropped + 7 * $noise::decisions}] 8 1]
-
-harness::case phases_blocks {
-    set blocks [dict get [noise::phases $sizes] blocks]
-    list [lmap block $blocks {lrange $block 0 1}] [lmap block $blocks start [lrange [block_starts] 0 end-1] {
-        near [lindex $block 2] $start 1e-12
-    }]
-} [list [list [list 0 $noise::dropped] {*}[lmap offset {0 3 -2 1 -3 2 -1} {list $offset $noise::decisions}]] {1 1 1 1 1 1 1 1}]
-
-harness::case phases_clock_high {
-    set clock [dict get [noise::phases $sizes] clock]
-    list [near [expr {[lindex $clock 6] - [lindex $clock 2]}] $noise::evaluate 1e-9] \
-        [near [expr {[lindex $clock 10] - [lindex $clock 2]}] $noise::cycle 1e-9]
-} {1 1}
-
-harness::case phases_times_ascending {
-    set phases [noise::phases $sizes]
-    lmap name {clock sample} {
-        set times [lmap {time value} [dict get $phases $name] {set time}]
-        expr {$times eq [lsort -real $times]}
-    }
-} {1 1}
 
 # S-curve decisions
 

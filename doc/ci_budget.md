@@ -48,23 +48,28 @@ smoke_sar_front takes what is left of the smoke suite after the six short runs. 
 
 ## Benches of the rows at schematic level
 
-signoff runs each bench that a row names at tt, ss and ff, two runs side by side on a machine of two cores. We timed each run of `signoff sim` on the schematic, with two or three runs side by side on a machine of eight cores, so a run alone may be a little faster.
+signoff runs each bench that a row names at tt, ss and ff, two runs side by side on a machine of two cores. We timed the comparator's benches with `/usr/bin/time taskset -c 3,4 signoff sim signoff/sar_front.toml BENCH --schematic -j 2`, which gives each bench two cores of the eight, one bench after another, on the commit that rebuilds them for their cost. Other simulations kept four more cores busy. A core-minute here is a minute of the two cores' wall time counted twice, which is what the bench takes from CI's hour, and the CPU time of the runs is given beside it.
+
+| Bench | Three corners | Wall time on 2 cores, s | Core-minutes | CPU time, core-minutes |
+|---|---|---|---|---|
+| decision, a hold phase of 300 ns and two conversions of 1.3 us | 3 runs | 50.9 | 1.70 | 1.29 |
+| kickback, a hold phase of 300 ns, two conversions of 1.3 us and two of 1.9 us | 3 runs | 113.8 | 3.79 | 2.90 |
+| noise, .noise, source checks and an S-curve of 204 decisions on the carved comparator | 3 runs | 94.7 | 3.16 | 2.44 |
+
+The plan gives decision and kickback 8 core-minutes on the extracted sar_front and noise 6. We take the extracted block as 1.3 times the schematic, so 6 and about 5 on the schematic, and the three benches take 5.5 and 3.2.
+
+The decision and kickback benches run with reltol=1e-5 and steps of at most 10 ns, which their own comments explain. A decision costs 170 to 270 steps in sar_front at that tolerance, so these benches cost far more per microsecond than the smoke decks. Before this change the decision bench took 5.2 core-minutes and the kickback bench 9.4, with conversions of 10 us and a dropped first one, and the noise bench 42.4 with 86 decisions in sar_front. A decision in sar_front takes about 6 s, and one on the carved comparator 0.3 s to 0.4 s.
 
 | Bench | tt | ss | ff | Core-minutes, three corners |
 |---|---|---|---|---|
-| decision, one hold phase and three conversions | 1.3 | 2.2 | 1.7 | 5.2 |
-| kickback, one hold phase and five conversions | 2.6 | 3.3 | 3.5 | 9.4 |
-| noise, .noise, source checks and an S-curve of 86 decisions | 12.5 | 13.0 | 17.0 | 42.4 |
 | linearity, each group of both arrays stepped once | 0.15 | 0.13 | 0.18 | 0.46 |
 | linearity, 40 mismatch samples at tt | | | | 6.8 |
-| tail_ratio fault, the decision bench again | | | | about 5 |
+| tail_ratio fault, the decision bench again | | | | about 1.7 |
 | unit_512_both and unit_512_one_side faults, the linearity bench again | | | | about 1 |
-
-The decision, kickback and noise benches run with reltol=1e-5 and steps of at most 10 ns, which their own comments explain. A decision costs 170 to 270 steps in sar_front at that tolerance, 6 s to 10 s, so these benches cost far more per microsecond than the smoke decks. The noise times come from one `signoff sim signoff/sar_front.toml noise --schematic`, which ran the three corners side by side and took 42.4 core-minutes in all. Of a corner's time, about 0.7 minutes go to .noise and the source checks, and about 3 minutes to the hold phase and the eight tracks of the S-curve. The plan's short form of 40 decisions at each offset would put the noise bench near 120 core-minutes, more than CI has, so it takes 12.
 
 The linearity times come from `signoff sim signoff/sar_front.toml linearity --schematic`, eight runs side by side on eight cores. A sample took 10.2 s on average and a corner 8 s to 11 s, of which ngspice's setup and device evaluation take most. Each fault runs the bench at the three corners but without the samples.
 
-The extracted sar_front keeps the same transistors and adds resistors and capacitors. In a run of 2 us of the decision deck, evaluating the devices took 7.2 s of 9.5 s and the matrix 1.1 s, so we expect the extracted netlist to cost about 1.2 to 1.5 times as much, which puts the three benches near 70 to 85 core-minutes. That is more than CI has on two cores beside the tests, so the noise bench's S-curve has to become cheaper again before the extracted sar_front runs in CI. The linearity bench simulates the 2176 unit capacitors of both arrays and their switches, and extraction will add a resistor and a few capacitors for each unit's feed. We expect that to cost at most twice the schematic's time, 15 core-minutes for the three corners and the 40 samples.
+The extracted sar_front keeps the same transistors and adds resistors and capacitors. In a run of 2 us of the decision deck, evaluating the devices took 7.2 s of 9.5 s and the matrix 1.1 s, so we expect the extracted netlist to cost about 1.2 to 1.5 times as much. The noise bench reads the comparator and the plates out of whatever netlist signoff hands it, and a flat extracted sar_front holds no subcircuits to read yet. The linearity bench simulates the 2176 unit capacitors of both arrays and their switches, and extraction will add a resistor and a few capacitors for each unit's feed. We expect that to cost at most twice the schematic's time, 15 core-minutes for the three corners and the 40 samples.
 
 ## Studies outside CI
 

@@ -2,44 +2,65 @@
 
 The comparator of sar_front is a two-stage dynamic comparator. While CMPCLK is low, the reset devices hold both integration nodes DP and DN at VDD and the latch outputs at VSS. When CMPCLK rises, the tail mirror's current flows through the input pair, and DP and DN fall at rates that differ by the pair's gm times the differential top plate. Once an integration node has fallen by about a PMOS threshold, the latch input PMOS on that side start to conduct and the latch regenerates. The side whose top plate is higher wins, so a positive differential gives OUTP high. As soon as either latch output rises, its two pull-downs empty both integration nodes, which ends the slow part of the regeneration and keeps the pair's gate charge off the top plates, as the section on kickback explains. The sizes come from sizing/comparator.tcl and are explained in doc/sizing.md.
 
-Three benches hold the comparator to its rows inside sar_front. They drive sar_front from its pins with every group parked at VCM (EN low), so that the plates hold what the bootstrapped switches sampled. Each opens with a hold phase and drops its first conversion, since the bootstrap capacitor must fill first. signoff runs all three on the schematic at tt, ss and ff.
+Three benches hold the comparator to its rows. The decision and kickback benches drive sar_front from its pins with every group parked at VCM (EN low), so that the plates hold what the bootstrapped switches sampled. The noise bench decides on the comparator carved out of the same netlist with its two top plates. signoff runs all three on the schematic at tt, ss and ff.
 
 ## Results on the schematic
 
-Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic`, the three corners side by side, on the commit that brings in the cross pull-downs and the pair of two fingers.
+Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic`, the three corners side by side, on the commit that rebuilds the benches for their cost. The noise figures are in the section on noise.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| decision.tdec_ns, worse of ±0.5 LSB | max 300 ns | 143.0 | 145.8 | 123.4 |
+| decision.tdec_ns, worse of ±0.5 LSB | max 300 ns | 142.9 | 145.5 | 123.2 |
 | decision.held_pos_lsb | | 0.4998 | 0.4999 | 0.4998 |
 | decision.held_neg_lsb | | -0.4999 | -0.4999 | -0.4999 |
-| decision.model_ratio | 0.67 to 1.5 | 0.897 | 0.972 | 0.785 |
-| kickback.peak_pos_lsb, at +0.5 LSB | | 0.066 | 0.043 | 0.100 |
-| kickback.peak_neg_lsb, at -0.5 LSB | | 0.068 | 0.042 | 0.101 |
-| kickback.left_pos_lsb, left after +3.0 V | | 0.0071 | 0.052 | 0.017 |
-| kickback.left_neg_lsb, left after -3.0 V | | 0.0075 | 0.052 | 0.017 |
-| kickback.kick_lsb | max 0.25 LSB | 0.068 | 0.052 | 0.101 |
-| kickback.model_ratio | 0.67 to 1.5 | 0.991 | 0.980 | 1.018 |
-| noise.noise_uvrms | max 250 uV | 121.3 | 159.4 | 94.3 |
-| noise.model_ratio | 0.67 to 1.5 | 1.125 | 1.076 | 1.116 |
+| decision.model_ratio | 0.67 to 1.5 | 0.896 | 0.970 | 0.784 |
+| kickback.peak_pos_lsb, at +0.5 LSB | | 0.068 | 0.042 | 0.098 |
+| kickback.peak_neg_lsb, at -0.5 LSB | | 0.070 | 0.042 | 0.101 |
+| kickback.left_pos_lsb, left after +3.0 V | | 0.0070 | 0.0011 | 0.0159 |
+| kickback.left_neg_lsb, left after -3.0 V | | 0.0072 | 0.0002 | 0.0158 |
+| kickback.kick_lsb | max 0.25 LSB | 0.070 | 0.042 | 0.101 |
+| kickback.model_ratio | 0.67 to 1.5 | 1.025 | 0.963 | 1.019 |
 
-The decision row passes with half of its limit to spare, and the decision time stays within the plan's budget of 150 ns at every corner. The kickback row passes with 2.5 times margin at ff, its worst corner, where the peak sits at the plan's budget of 0.1 LSB. At ss the error left after a full-scale residue is the larger part of the figure. All these rows stay open until sar_front is drawn and extracted.
+The decision row passes with half of its limit to spare, and the decision time stays within the plan's budget of 150 ns at every corner. The kickback row passes with 2.5 times margin at ff, its worst corner, where the peak sits at the plan's budget of 0.1 LSB. The error left after a full-scale residue is a tenth of the peak or less. All these rows stay open until sar_front is drawn and extracted.
 
 ## Decision time
 
-The decision bench samples +0.5 LSB and then -0.5 LSB (LSB = 6.0 V / 2048) in two conversions after the dropped one, and takes one decision on each. The time runs from CMPCLK rising through half of VDD to the deciding output rising through half of VDD, and the figure is the larger of the two. A decision of the wrong sense, or none while CMPCLK is high, prints no time, so the row fails. The bench prints the held differential just before each decision, which shows that the switches' charge injection leaves the overdrive at 0.4998 LSB to 0.4999 LSB.
+The decision bench holds +0.5 LSB and then -0.5 LSB (LSB = 6.0 V / 2048) in two conversions and takes one decision on each. The time runs from CMPCLK rising through half of VDD to the deciding output rising through half of VDD, and the figure is the larger of the two. A decision of the wrong sense, or none while CMPCLK is high, prints no time, so the row fails. The bench prints the held differential just before each decision, which shows that the switches' charge injection leaves the overdrive at 0.4998 LSB to 0.4999 LSB.
 
 The hand calculation is C·swing/(Itail/2) + τ·ln(VDD/(gain·0.5 LSB)) with the integration capacitance, swing, tail current, latch time constant and gm/Id of the sizes table. The table gives C and τ at their worst corner only, so the calculation is slow at tt and ff. The bench also comes out faster because the tail mirror's output fingers sit at a higher VDS than its diode and carry about 11% more than six times IBIAS. Our own row decision_model holds the ratio between 0.67 and 1.5, which a factor of 2 in either the bench or the table would break.
 
-These decisions need care in ngspice. They rest on a few hundred microvolts between nodes near 1.65 V, and ngspice's Newton tolerance is reltol times the node voltage. With the configuration's reltol=1e-4 and steps of up to 5 ns, both decisions at ff came out the wrong way, and with steps of up to 20 ns the same happened at tt. Steps of at most 2 ns with reltol=1e-4 gave decisions of the right sense at all three corners, 139.2 ns to 139.3 ns at tt, 141.5 ns to 141.7 ns at ss and 120.2 ns at ff. The benches now run with reltol=1e-5 and steps of at most 10 ns, which give the figures above within 0.3 ns of those.
+These decisions need care in ngspice. They rest on a few hundred microvolts between nodes near 1.65 V, and ngspice's Newton tolerance is reltol times the node voltage. On the first comparator, with the configuration's reltol=1e-4 and steps of up to 5 ns, both decisions at ff came out the wrong way, and with steps of up to 20 ns the same happened at tt. Steps of at most 2 ns with reltol=1e-4 gave decisions of the right sense at all three corners, and reltol=1e-5 with steps of at most 10 ns gave the same times within 0.3 ns. The decision and kickback benches run at the latter.
+
+### Operating point and timeline
+
+Both benches start with the sampling switches off, so the top plates have only the switches' leakage to set them at DC. Every gmin and source stepping method then failed at ss, and ngspice took its transient fallback for the operating point. From there the held plates at ss drifted by about 90 uV in each comparator cycle, which made up the error of 0.052 LSB that the kickback bench read after a full-scale residue at ss. Each bench now ties each top plate to VCM through 1 Tohm. Its time constant on a plate's 11.8 pF is 11.8 s, so over a run it moves a plate held 1.5 V from VCM by about 2 uV. With `option noopiter` ngspice goes straight to gmin stepping, which converges at every corner. The direct iteration failed at every corner, and at ff it left the sparse solver with an ordering of nine times the fill-in of tt and ss, which made the run 2.4 times as long.
+
+The benches used to open with a hold phase of 10 us less the track time and drop their first conversion of 10 us, so that the bootstrap capacitors had filled. Now the hold phase lasts 300 ns, and every conversion tracks for 500 ns, settles for 200 ns and takes its decisions at once, 1.3 us for one decision and 1.9 us for two. The inputs are ideal held levels, which the switches track in 500 ns as the plates' held differentials show. CMPCLK starts high and falls at 50 ns, so that each bench opens as after a decision. The tail node floats while CMPCLK is low, and from the DC operating point it sits near 2.5 V where a decision leaves it near 1.1 V. In the old decision bench at ff, the dropped conversion's decision took 126.3 ns against 123.4 ns for the later ones, and in the new one with CMPCLK low from the start the first decision took 125.5 ns against 123.2 ns. The kickback bench now takes one decision at ±0.5 LSB and two only at the ends of the range.
+
+A settle time of 100 ns in place of 200 ns moved no decision by more than 0.36 ns, but saved only 5% of the decision bench's time and none of the kickback bench's, since the time goes into the switch edges and the decisions rather than the quiet parts.
+
+We ran both benches with `signoff sim signoff/sar_front.toml BENCH --schematic` before and after the change, on the commit with the repaired comparator and in a copy with the new benches, and read each decision's time from their data files. Every decision keeps its sense, and the largest change is 0.39 ns. The old benches took a second decision at ±0.5 LSB, which the table leaves out.
+
+| Bench | Input | Output | tt, ns, before and after | ss, ns | ff, ns |
+|---|---|---|---|---|---|
+| decision | +0.5 LSB | OUTP | 142.97, 142.90 | 145.80, 145.50 | 123.36, 123.23 |
+| decision | -0.5 LSB | OUTN | 142.97, 142.87 | 145.81, 145.43 | 123.38, 123.25 |
+| kickback | +0.5 LSB | OUTP | 142.96, 142.86 | 145.79, 145.50 | 123.15, 123.29 |
+| kickback | -0.5 LSB | OUTN | 143.01, 142.88 | 145.76, 145.55 | 123.37, 123.35 |
+| kickback | +3.0 V, first | OUTP | 22.00, 21.95 | 29.09, 29.00 | 13.65, 13.65 |
+| kickback | +3.0 V, second | OUTP | 21.91, 21.88 | 28.95, 28.94 | 13.64, 13.62 |
+| kickback | -3.0 V, first | OUTN | 22.05, 21.93 | 29.16, 29.02 | 13.67, 13.65 |
+| kickback | -3.0 V, second | OUTN | 21.91, 21.90 | 28.95, 28.94 | 13.64, 13.63 |
+
+The peaks at ±0.5 LSB moved by at most 0.003 LSB. The error left after a full-scale residue fell from 0.052 to 0.001 LSB at ss, as the drift went away, and moved by at most 0.0013 LSB at tt and ff.
 
 ## Kickback
 
-The kickback bench takes two decisions on each held input, at +0.5 LSB, at -0.5 LSB, at +3.0 V and at -3.0 V. Its figure is the larger of the peak differential top-plate disturbance during a decision at ±0.5 LSB, read over the whole comparator cycle, and the change of the held differential between the two decisions at full scale.
+The kickback bench takes one decision on a held input of +0.5 LSB and one on -0.5 LSB, and two each on +3.0 V and -3.0 V. Its figure is the larger of the peak differential top-plate disturbance during a decision at ±0.5 LSB, read over the whole comparator cycle, and the change of the held differential between the two decisions at full scale.
 
 ### What kicked
 
-In the first comparator only the winning side's pull-down fired. Once the latch had regenerated, it emptied that side's integration node in under a nanosecond, and the pair's gate charge pulled about 2 mV off that side's top plate. The big groups' bottom plates hang on switches of several kilohms and can't follow such an edge, so for that nanosecond the top plate is a fraction of Ct. We measured that fraction by pushing 1 fC into the held P plate of the sar_front schematic at ss between the sample and the first decision. A pulse of 0.3 ns moved the plate by 2.23 mV, as onto 0.45 pF, and one of 1.2 ns by 0.87 mV, as onto 1.15 pF, while the same charge settles to 87 uV on the whole 11.8 pF. The peak was 0.591, 0.574 and 0.593 LSB at tt, ss and ff, against 0.25 LSB. What it left at the next decision was small, 0.007 LSB to 0.052 LSB.
+In the first comparator only the winning side's pull-down fired. Once the latch had regenerated, it emptied that side's integration node in under a nanosecond, and the pair's gate charge pulled about 2 mV off that side's top plate. The big groups' bottom plates hang on switches of several kilohms and can't follow such an edge, so for that nanosecond the top plate is a fraction of Ct. We measured that fraction by pushing 1 fC into the held P plate of the sar_front schematic at ss between the sample and the first decision. A pulse of 0.3 ns moved the plate by 2.23 mV, as onto 0.45 pF, and one of 1.2 ns by 0.87 mV, as onto 1.15 pF, while the same charge settles to 87 uV on the whole 11.8 pF. The peak was 0.591, 0.574 and 0.593 LSB at tt, ss and ff, against 0.25 LSB. What it left at the next decision was small, 0.007 LSB to 0.052 LSB in the bench of that time.
 
 ### Candidates
 
@@ -58,47 +79,76 @@ We chose the fourth. Each latch output drives two pull-downs, one on each integr
 
 ### The model
 
-Our own row kickback_model holds the bench's peak at ±0.5 LSB to a second simulation in sizing/comparator.tcl. It runs the comparator rendered from its schematic at the sizes just chosen on the top plates of two DAC sides parked at VCM, each group's units lumped into one cap_cmim with m, without the sampling switches, and decides once at +0.5 LSB. The plates hold their level through 1 Gohm, whose time constant of 12 ms is far beyond the cycle. It gives 0.068, 0.044 and 0.099 LSB at tt, ss and ff (cmp_kick_lsb_tt, _ss and _ff), and the bench comes out at 0.99, 0.98 and 1.02 times that. The plan's first model, Q/(Cu·VREF), spread the charge over the whole of Ct and came out 8 to 10 times under the old peak. The new model shares the circuit with the bench, so it catches a fault in the bench's reading, its timing or its LSB, but not in the circuit itself.
+Our own row kickback_model holds the bench's peak at ±0.5 LSB to a second simulation in sizing/comparator.tcl. It runs the comparator rendered from its schematic at the sizes just chosen on the top plates of two DAC sides parked at VCM, each group's units lumped into one cap_cmim with m, without the sampling switches, and decides once at +0.5 LSB. The plates hold their level through 1 Gohm, whose time constant of 12 ms is far beyond the cycle. It gives 0.068, 0.044 and 0.099 LSB at tt, ss and ff (cmp_kick_lsb_tt, _ss and _ff), and the bench comes out at 1.02, 0.96 and 1.02 times that. The plan's first model, Q/(Cu·VREF), spread the charge over the whole of Ct and came out 8 to 10 times under the old peak. The new model shares the circuit with the bench, so it catches a fault in the bench's reading, its timing or its LSB, but not in the circuit itself.
 
 ## Noise
 
-The transient models of the kit carry no noise, so the noise bench adds it. It is a signoff command, benches/noise.tcl, that runs at each corner in this order.
+The transient models of the kit carry no noise, so the noise bench adds it. It is a signoff command, benches/noise.tcl, that decides on the comparator carved out of the netlist that signoff hands it. The parked DAC switches move nothing during an S-curve and add no noise, so the carving keeps only what the comparator sees of the block: the netlist's comparator, and on each input the plate's units as one kit cap_cmim with m on VCM (so that the ss corner picks up the capacitor's own corner) and the sampling switch's device, off, on the plate. The bench reads the unit's size, their count and the switch's line out of the netlist's cdac_array and bootsw. It runs at each corner in this order.
 
-1. A static case of sar_front with CMPCLK high, the top plates held at VCM, the integration nodes held half a swing under VDD and the tail held at its own operating point. Each pair device's drain noise then flows whole into the sense of its own drain, and .noise gives its density from 1 kHz to 100 MHz. The flicker corner of these thick-oxide devices lies near 2 MHz at the pair's 0.28 uA, inside the integration band, so the 1/f part matters.
-2. Each device's density becomes a noise waveform of our own, a current from that device's drain to the tail. The waveform is a sum of lines every 1/(N·5 ns), from the lowest up to 25 MHz, each with the amplitude that the .noise density asks for and a phase drawn from Tcl's rand() after srand() with the run's seed. Its N samples every 5 ns feed a B source through pwl(time, ...), and the amplitudes make up for the sinc⁴ roll-off of the linear interpolation. N is the smallest power of two that covers the S-curve.
+1. A static case with CMPCLK high, the top plates held at VCM, the integration nodes held half a swing under VDD and the tail held at its own operating point. Each pair device's drain noise then flows whole into the sense of its own drain, and .noise gives its density from 1 kHz to 100 MHz.
+2. Each device's density becomes a noise waveform of our own, a current from that device's drain to the tail. The waveform is a sum of lines every 1/(N·5 ns), from the lowest up to 25 MHz, each with the amplitude that the .noise density asks for and a phase drawn from Tcl's rand() after srand() with the run's seed. Its N samples every 5 ns feed a B source through pwl(time, ...), and the amplitudes make up for the sinc⁴ roll-off of the linear interpolation. N is the smallest power of two that covers the S-curve, 16384 samples or 81.92 us, so the lowest line lies at 12.2 kHz.
 3. The sources are checked. In the static case, with drains and tail held, each drain's sense must carry its own source's current and nothing of the other's. A transient of the sources alone over one whole period, read every 2.5 ns, then gives their periodogram, which must match the .noise contributions in four bands from 0.2 MHz to 25 MHz within 10%. This is our own row noise_source_psd.
-4. The S-curve. After the hold phase and a dropped conversion at the first offset, each of seven offsets from -3σ to +3σ is sampled once and decided on 12 times, in a shuffled order so that a slow drift does not line up with the offsets. The offsets come from the predicted σ of step 5. The comparator runs a cycle of 300 ns here, 200 ns to decide and 100 ns to reset, since only the integration of about 140 ns sets the noise. A maximum-likelihood probit fit of all 84 decisions against the held differential that each saw gives σ, with the centre fitted too.
+4. The S-curve of 204 decisions. Each decision takes a new offset, one of ±0.5, ±1 and ±1.5 times the predicted σ of step 5, 34 times each, in an order shuffled with the run's seed. While CMPCLK is low, a conductance of 10 mS pulls each plate to its level for the next decision and then ramps to zero in 3 ns, so the plate holds the level and no switch injects charge. The levels sit around the common level that the whole block's plates hold once its switches open, 1.54, 1.42 and 1.72 mV under VCM at tt, ss and ff in the decision bench. The comparator runs a cycle of 300 ns, 200 ns to decide and 100 ns to reset, since only the integration of about 140 ns sets the noise. A maximum-likelihood probit fit of all decisions against the held differential that each saw gives σ, with the centre fitted too, and the bench writes every decision to decisions.txt in its run folder.
 5. The cross-check integrates each device's input-referred .noise density through the integrator's window sinc²(f·T), with T = C·swing/Id, from the lowest line up. Our own row noise_model holds the S-curve σ within 0.67 to 1.5 of it.
 
 The plan asks for trnoise sources, and we use our own waveforms for two reasons. This ngspice draws new trnoise samples on every run whatever the seed, so no figure would repeat. trnoise and PWL sources also set a breakpoint at every sample, which cuts the step after each one, while a B source sets none. Because every line has its exact amplitude, one record already has the target spectrum, and the check of step 3 needs no averaging.
 
-A decision costs 6 s to 10 s of ngspice in sar_front, since the small differentials need reltol=1e-5 and the latch and the reset need many short steps. The plan's short form takes 40 decisions at each offset, which would cost 30 to 50 core-minutes a corner, so the bench takes 12 and the short form of the plan stays open in signoff/pending. With 84 decisions spread over ±3 of the predicted σ, the fitted σ scatters by 18% to 20% from seed to seed, as the probit fit's information at these offsets gives. The S-curve deck also loosens ngspice's charge tolerance to 1e-13 C, which saves a quarter of the Newton iterations. A current tolerance of 1e-10 A saved as much again, but stopped the run at ff with a timestep too small at the bias node, so we left it at its default. We ran a copy of the bench with its sources at zero and offsets of 0, ±20, ±40 and ±60 uV, six decisions each, at tt. With that tolerance one decision of 36 at ±20 uV to ±60 uV came out on the wrong side, at -20 uV, and none with ngspice's defaults, while a charge tolerance of 1e-12 C put 4 of 24 at ±40 uV and ±60 uV on the wrong one. The numerical scatter is therefore about 15 uV or less, which adds under 1% to σ in quadrature.
+### Why a new offset every decision
 
-tests/tcl/benches.tcl checks the waveform's spectrum bin by bin, its repeat under one seed, and the density of a source in an ngspice transient. tests/tcl/measure.tcl checks the probit fit on synthetic decisions of known σ.
+Decisions 300 ns apart share most of the pair's flicker noise, whose corner lies inside the integration band. The bench used to take 12 decisions in a row at each of seven offsets, and a block of decisions then acts like one draw of a slow offset rather than twelve draws. With one finger in the pair, a trial in the review of the plan with 10 decisions in a row at each offset gave σ of 28.4 uV at tt, and 133.6 and 149.9 uV when the same blocks were moved to two later parts of the noise record, against 139.3 uV with a new offset at every decision. A new offset every decision, in a shuffled order over the whole record, lets the slow part of the noise act as it does in a conversion, where it moves every decision a little.
+
+### Carving against the whole block
+
+The carved netlist holds the comparator's 42 devices, two switches and two lumped capacitors, where sar_front holds about 500 transistors and 2192 unit capacitors. `tclsh benches/noise.tcl block`, run in a copy of the tt run folder with the same header, netlist and seed, takes the same S-curve on the whole sar_front, with its sampling switches held off, every group parked at VCM and the same conductance on its plates. All 204 decisions came out the same as on the carved comparator, with each held differential within 1.0 uV and 0.43 uV apart on average, and σ of 95.07 uV against 95.38 uV. The whole block's S-curve took 1263 s of ngspice, 6.2 s a decision, where the carved one takes 68 s to 84 s, 0.33 s to 0.41 s a decision. Its plates are the DAC's own, and the carved plates differ from them only in their switches, whose resistance sets how fast a big group follows a fast edge. So the kickback bench, which needs that, stays on the whole block.
+
+### Tolerance
+
+The S-curve runs at reltol=1e-5 with steps of at most 10 ns, and at ngspice's default charge tolerance. Run again in a copy of the tt run folder with reltol=1e-6 and steps of at most 5 ns, all 204 decisions came out the same and each held differential within 0.008 uV, and σ moved from 95.383 to 95.385 uV. With ngspice's default reltol of 1e-3, 19 of the 204 decisions were not taken while CMPCLK was high, and the shares of ones stood near 0.5 at every offset. The bench used to set a charge tolerance of 1e-13 C, which the decision bench's speed study found to move decisions by up to 0.9 ns, and it no longer does.
+
+tests/tcl/noise.tcl checks the carving on a small netlist of its own and the schedule of offsets, levels and clock. tests/tcl/benches.tcl checks the waveform's spectrum bin by bin, its repeat under one seed, and the density of a source in an ngspice transient, and tests/tcl/measure.tcl the probit fit on synthetic decisions of known σ.
+
+### Scatter from seed to seed
+
+The seed draws the noise waveforms' phases and the order of the offsets. We ran the bench at tt and ss with SIGNOFF_SEED set to 2, 3, 4, 5 and 6 in copies of signoff's run folders, beside signoff's own seed of 1.
+
+| Seed | tt, uV | ss, uV |
+|---|---|---|
+| 1 | 95.4 | 123.8 |
+| 2 | 122.2 | 159.6 |
+| 3 | 91.7 | 117.4 |
+| 4 | 85.8 | 117.9 |
+| 5 | 116.0 | 154.1 |
+| 6 | 102.8 | 134.8 |
+| mean | 102.3 | 134.6 |
+| standard deviation | 14.3, 14% | 18.4, 14% |
+
+The fitted σ of one run thus scatters by about 14% from seed to seed, where 84 decisions in blocks scattered by 18% to 20%. The mean over the six seeds is 0.95 and 0.91 times the integrated .noise at tt and ss.
 
 ### Results
 
-Each figure comes from `signoff sim signoff/sar_front.toml noise --schematic`, the three corners side by side, on the commit that brings in the cross pull-downs and the pair of two fingers.
+Each figure comes from `signoff sim signoff/sar_front.toml noise --schematic`, the three corners side by side, on the commit that carves the comparator out of the netlist.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| noise.noise_uvrms, S-curve σ | max 250 uV | 121.3 | 159.4 | 94.3 |
-| noise.centre_uv | | -15.9 | -9.6 | -12.7 |
+| noise.noise_uvrms, S-curve σ | max 250 uV | 95.4 | 123.8 | 75.3 |
+| noise.centre_uv | | 1.7 | -6.6 | -5.6 |
 | noise.model_uvrms, integrated .noise | | 107.9 | 148.2 | 84.5 |
-| noise.model_ratio | 0.67 to 1.5 | 1.12 | 1.08 | 1.12 |
+| noise.model_ratio | 0.67 to 1.5 | 0.88 | 0.84 | 0.89 |
 | noise.psd_error_pct, worst band of both sources | max 10% | 1.88 | 1.88 | 1.87 |
 | noise.integration_ns, C·swing/Id | | 141.3 | 131.9 | 133.2 |
 | noise.pair_current_na, each side | | 318.1 | 320.3 | 333.1 |
+| noise.decisions | | 204 | 204 | 204 |
+| noise.record_us, noise.lowest_khz | | 81.92, 12.2 | 81.92, 12.2 | 81.92, 12.2 |
 
-The shares of ones at the seven offsets, from -3 to +3 times the predicted σ, were 0, 0, 0.33, 0.67, 0.67, 1 and 1 at tt and ff, and 0, 0, 0.25, 0.67, 0.67, 1 and 1 at ss. One seed draws the same phases at every corner, and the offsets scale with the predicted σ as the sources do, so the corners decide alike.
+The shares of ones at -1.5, -1, -0.5, 0.5, 1 and 1.5 times the predicted σ were 0.06, 0.09, 0.21, 0.94, 0.79 and 0.91 at tt, with 34 decisions each. One seed draws the same phases and order at every corner, and the offsets scale with the predicted σ as the sources do, so the corners decide much alike.
 
-With a pair of one finger the same bench gave 140.3, 185.8 and 122.6 uV at tt, ss and ff. The sizing's noise equation had left out the pair's flicker noise, whose corner lies inside the integration band, and at ss the S-curve came out a quarter over the plan's budget of about 150 uV. The sizing now splits the pair's drain noise into its white and 1/f parts from .noise at 10 MHz and 100 kHz, and passes the 1/f part through the integration window from 10 kHz up (doc/sizing.md). Evaluated with one finger at the final integration capacitance, that term gives 101 uV at ss, two thirds of the budget. The sizing now takes the fewest fingers whose flicker noise is at most half the budget, which is two, 72 uV at ss, and grows the integration capacitors and the tail so that the whole comes to 150 uV. The S-curve at ss reads 159 uV, 6% over the budget and well within the 18% to 20% that its σ scatters from seed to seed, and 64% of the row's limit. The larger pair doubles the kickback (see Kickback). The pending row fietile:budget:comparator_noise keeps the 6%.
+With a pair of one finger the bench of 84 decisions in blocks gave 140.3, 185.8 and 122.6 uV at tt, ss and ff, and with the pair of two fingers 121.3, 159.4 and 94.3 uV (`signoff sim signoff/sar_front.toml noise --schematic` on the commit that brings in the pair of two fingers). The sizing's noise equation had left out the pair's flicker noise, whose corner lies inside the integration band, and at ss the S-curve came out a quarter over the plan's budget of about 150 uV. The sizing now splits the pair's drain noise into its white and 1/f parts from .noise at 10 MHz and 100 kHz, and passes the 1/f part through the integration window from 10 kHz up (doc/sizing.md). Evaluated with one finger at the final integration capacitance, that term gives 101 uV at ss, two thirds of the budget. The sizing now takes the fewest fingers whose flicker noise is at most half the budget, which is two, 72 uV at ss, and grows the integration capacitors and the tail so that the whole comes to 150 uV. The larger pair doubles the kickback (see Kickback). With a new offset every decision the S-curve at ss reads 124 uV for seed 1 and 135 uV over six seeds, under the budget.
 
 σ stays under the 250 uV row at every corner.
 
 The psd error comes almost all from the top band. Reading the interpolated waveform every half sample weighs it by cos⁴ where the interpolation gives sinc⁴, about 2% apart at 25 MHz, and the lower bands agree within 0.4%.
 
-The S-curve comes out 1.08 to 1.12 times the integrated .noise. The cross-check takes the pair's gm from the static case, with the drains held at mid-swing, while in the transient the drains fall through the whole swing and the latch adds its own delay to the window. The lines above 25 MHz, which the sources leave out, would take about 3% off the S-curve.
+The S-curve comes out 0.84 to 0.89 times the integrated .noise for seed 1, and 0.95 and 0.91 times it at tt and ss over six seeds. The cross-check takes the pair's gm from the static case, with the drains held at mid-swing, while in the transient the drains fall through the whole swing and the latch adds its own delay to the window. The lines above 25 MHz, which the sources leave out, would take about 3% off the S-curve.
 
 Two parts of the comparator's noise are left out of the S-curve. The kT/C that the reset devices leave on the integration nodes is a sample taken as CMPCLK rises, which a stationary source can't give without steps far below 1 ns, and the sizing estimates it at 22 uV at tt and 36 uV at ss, referred to the input. The latch's own noise is divided by the preamp's gain squared. The S-curve would therefore read a little low, by about 1.5% at ss if the reset noise adds in quadrature.
 
