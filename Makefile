@@ -14,7 +14,7 @@ BUILT = $(GENERATED:%=build/views/%)
 
 # Layouts
 
-sar_front.gds: build/leaf/done build/gds/comparator.gds build/gds/cdac_array.gds build/gds/cdac.gds
+sar_front.gds: build/leaf/done build/gds/bootsw.gds build/gds/comparator.gds build/gds/cdac_array.gds build/gds/cdac.gds
 
 build/leaf/done: leaf/draw.tcl $(SIZES) sizing/table.tcl $(PACKAGE)
 	rm -rf build/leaf build/gds
@@ -22,6 +22,11 @@ build/leaf/done: leaf/draw.tcl $(SIZES) sizing/table.tcl $(PACKAGE)
 	$(MAGIC) leaf/draw.tcl build/leaf build/gds </dev/null >build/leaf.log 2>&1 \
 		|| { grep -a 'draw.tcl:' build/leaf.log; exit 1; }
 	touch $@
+
+build/gds/bootsw.gds: blocks/bootsw.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
+	mkdir -p build/blocks
+	$(MAGIC) blocks/bootsw.tcl build/blocks $@ </dev/null >build/blocks/bootsw.log 2>&1 \
+		|| { grep -a 'bootsw.tcl:' build/blocks/bootsw.log; exit 1; }
 
 build/gds/comparator.gds: blocks/comparator.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
 	mkdir -p build/blocks
@@ -82,8 +87,9 @@ test: build/leaf/done views models
 
 # Own layout check
 
-layout: build/gds/comparator.gds build/gds/cdac_array.gds
+layout: build/gds/bootsw.gds build/gds/comparator.gds build/gds/cdac_array.gds
 	@[ -n "$(PYTHON_EXE)" ] || { echo "make layout: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) checks/layout build/gds/bootsw.gds blocks/bootsw.tags
 	$(PYTHON_EXE) checks/layout build/gds/comparator.gds blocks/comparator.tags
 	$(PYTHON_EXE) checks/layout build/gds/cdac_array.gds blocks/cdac.tags
 

@@ -64,7 +64,10 @@ proc leaf::abutment_box {x1 y1 x2 y2} {
 
 # The top plate is TopMetal1 over the MIM contact, the bottom plate Metal5.
 # Metal5 surrounds the MIM by 0.6 um (MIM.c) and the MIM surrounds its
-# contact by 0.3 um, so one cell is the MIM plus 1.2 um on each axis.
+# contact by 0.3 um, so one cell is the MIM plus 1.2 um on each axis. The
+# MIM's lower edges lie on the grid and its upper edges a whole side
+# further, since a side that is an odd number of grid steps would
+# otherwise be rounded on both edges and drawn a step too wide.
 proc leaf::cmim {name args} {
     variable generator
     fie::options leaf::cmim $args {
@@ -79,15 +82,17 @@ proc leaf::cmim {name args} {
     }
 
     fie::new_cell $name leaf::cmim
-    set x [expr {$w / 2.0}]
-    set y [expr {$l / 2.0}]
-    paint_box metal5 -[expr {$x + 0.6}] -[expr {$y + 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    paint_box mimcap -$x -$y $x $y
-    paint_box mimcc -[expr {$x - 0.3}] -[expr {$y - 0.3}] [expr {$x - 0.3}] [expr {$y - 0.3}]
-    paint_box metal6 -[expr {max($x, 0.82)}] -[expr {max($y, 0.82)}] [expr {max($x, 0.82)}] [expr {max($y, 0.82)}]
+    set x1 [format %.3f [expr {-floor($w / 2.0 / 0.005 + 1e-6) * 0.005}]]
+    set y1 [format %.3f [expr {-floor($l / 2.0 / 0.005 + 1e-6) * 0.005}]]
+    set x2 [format %.3f [expr {$x1 + $w}]]
+    set y2 [format %.3f [expr {$y1 + $l}]]
+    paint_box metal5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    paint_box mimcap $x1 $y1 $x2 $y2
+    paint_box mimcc [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    paint_box metal6 [expr {min($x1, -0.82)}] [expr {min($y1, -0.82)}] [expr {max($x2, 0.82)}] [expr {max($y2, 0.82)}]
     port_label TOP metal6 -0.2 -0.2 0.2 0.2 1
-    port_label BOT metal5 -[expr {$x + 0.6}] -[expr {$y + 0.6}] -[expr {$x + 0.2}] -[expr {$y + 0.2}] 2
-    abutment_box -[expr {$x + 0.6}] -[expr {$y + 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    port_label BOT metal5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] 2
+    abutment_box [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
     return [fie::save_cell leaf::cmim $name $option(-dir) $generator]
 }
 

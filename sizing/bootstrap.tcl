@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches spectrum.tcl]
+
 namespace eval bootstrap {
     variable corners {tt ss ff}
 }
@@ -99,54 +101,9 @@ proc bootstrap::ron {device vin vgs fingers} {
     return [expr {1.0 / $conductance}]
 }
 
-# THD of a coherently sampled tone from a DFT. The harmonic bins fold about
-# half the sample count and must be distinct from each other and from DC.
-proc bootstrap::harmonic_bins {count bin harmonics} {
-    set bins {}
-    foreach harmonic $harmonics {
-        set folded [expr {($harmonic * $bin) % $count}]
-        if {$folded > $count / 2} {
-            set folded [expr {$count - $folded}]
-        }
-        if {$folded == 0 || $folded == $bin || $folded in $bins} {
-            error "bootstrap: harmonic $harmonic of bin $bin in $count samples lands on bin $folded, which is taken"
-        }
-        lappend bins $folded
-    }
-    return $bins
-}
-
-proc bootstrap::bin_power {samples bin} {
-    set count [llength $samples]
-    set real 0.0
-    set imaginary 0.0
-    set n 0
-    foreach value $samples {
-        set phase [expr {2.0 * acos(-1) * $bin * $n / $count}]
-        set real [expr {$real + $value * cos($phase)}]
-        set imaginary [expr {$imaginary - $value * sin($phase)}]
-        incr n
-    }
-    return [expr {$real * $real + $imaginary * $imaginary}]
-}
-
+# THD of a coherently sampled tone, from the thd bench's own measurement
 proc bootstrap::thd {samples bin harmonics} {
-    set count [llength $samples]
-    if {$count < 8} {
-        error "bootstrap::thd: $count samples are too few for a DFT"
-    }
-    foreach value $samples {
-        number sample $value
-    }
-    set fundamental [bin_power $samples $bin]
-    if {$fundamental <= 0} {
-        error "bootstrap::thd: no power in the tone's bin $bin"
-    }
-    set distortion 0.0
-    foreach folded [harmonic_bins $count $bin $harmonics] {
-        set distortion [expr {$distortion + [bin_power $samples $folded]}]
-    }
-    return [expr {10.0 * log10(max($distortion, 1e-30) / $fundamental)}]
+    return [dict get [spectrum::thd $samples $bin $harmonics] thd_dbc]
 }
 
 # Held samples of one side. The top plate tracks through a single pole whose
@@ -421,9 +378,21 @@ proc bootstrap::plate_charge {plate index v} {
     set ladder [lindex [dict get $plate ladder] $index]
     set charge [lindex [dict get $plate charge] $index]
     if {$v < [lindex $ladder 0]} {
-        return [expr {$v * [lindex $charge 0] / [lindex $ladder 0]}]
+        set devices [expr {$v * [lindex $charge 0] / [lindex $ladder 0]}]
+    } else {
+        set devices [interpolate $ladder $charge $v]
     }
-    return [interpolate $ladder $charge $v]
+    return [expr {$devices + [wiring_charge $plate $v]}]
+}
+
+# Charge that the extracted wiring takes. GATE's wiring starts from VSS in
+# hold and PLATE's from VDD, and both end at the plate's track voltage.
+proc bootstrap::wiring_charge {plate v} {
+    if {![dict exists $plate wiring]} {
+        return 0.0
+    }
+    lassign [dict get $plate wiring] gate_wiring plate_wiring vdd
+    return [expr {$gate_wiring * $v + $plate_wiring * ($v - $vdd)}]
 }
 
 # Plate voltage in track at one grid input: the charge that Cb gives up,
@@ -604,7 +573,8 @@ proc bootstrap::injection_fingers {device k vdd vins width length ct allowed} {
 # inputs holds vdd, vin_low, vin_high, fs, t_track, ct (top plate of one
 # side at typical, F), limit and margin (dBc and dB), length, finger_width,
 # k_design, cb_grid, the helper fingers, and bin, count and harmonics of the
-# tone.
+# tone. gate_wiring and plate_wiring, the extracted wiring of GATE and PLATE
+# in F, may be left out, and count as none.
 proc bootstrap::design {inputs} {
     variable corners
     foreach name {vdd vin_low vin_high fs t_track ct limit margin length finger_width k_design cb_grid
@@ -666,8 +636,14 @@ proc bootstrap::design {inputs} {
     # Boosted plate at each corner
     set helpers [dict create switch $least input $input_fingers \
         discharge $discharge_fingers connect $connect_fingers charge $charge_fingers]
+    set gate_wiring [expr {[dict exists $inputs gate_wiring] ? [dict get $inputs gate_wiring] : 0.0}]
+    set plate_wiring [expr {[dict exists $inputs plate_wiring] ? [dict get $inputs plate_wiring] : 0.0}]
+    number gate_wiring $gate_wiring
+    number plate_wiring $plate_wiring
     foreach corner $corners {
-        dict set result plate $corner [characterise_plate $corner $vdd $length $finger_width $helpers $vins]
+        set plate [characterise_plate $corner $vdd $length $finger_width $helpers $vins]
+        dict set plate wiring [list $gate_wiring $plate_wiring $vdd]
+        dict set result plate $corner $plate
     }
 
     dict set result vdd $vdd
@@ -766,6 +742,11 @@ proc bootstrap::run {} {
     set late [sizing::input bs_late_side 11.5e-6 m \
         "cap_cmim of about 200 fF on LATE, which keeps the bottom reset on for a few ns after the plate meets the gate"]
 
+    dict set inputs gate_wiring [sizing::input bs_gate_wiring 4.55e-15 F \
+        "extracted wiring of GATE to every net but PLATE, from benches/strays.tcl on the extracted bootsw"]
+    dict set inputs plate_wiring [sizing::input bs_plate_wiring 2.39e-15 F \
+        "extracted wiring of PLATE to every net but GATE and BOTTOM, from benches/strays.tcl on the extracted bootsw"]
+
     set result [design $inputs]
     set fingers [dict get $result fingers]
     set side [dict get $result side]
@@ -781,7 +762,7 @@ proc bootstrap::run {} {
     set vcm_index 6
     set row [lindex [dict get $result drives tt] $vcm_index]
     lassign $row vin cpar k
-    sizing::size bs_cpar $cpar F "charge the boosted node takes over its track voltage, from ngspice of the drawn devices, tt at [format %.2f $vin] V"
+    sizing::size bs_cpar $cpar F "charge the boosted node takes over its track voltage, from ngspice of the drawn devices and the extracted wiring, tt at [format %.2f $vin] V"
     sizing::size bs_k $k ratio "Cb/(Cb+Cpar), tt at [format %.2f $vin] V"
     foreach {name index} {bs_vgs_low 0 bs_vgs_high 12} {
         set row [lindex [dict get $result drives ss] $index]

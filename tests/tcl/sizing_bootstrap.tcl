@@ -204,7 +204,7 @@ harness::case thd_pure_tone {
 
 harness::refuses thd_bins_collide {
     bootstrap::thd [tone {}] 16 {2 3 4}
-} {*harmonic 3 of bin 16 in 64 samples lands on bin 16, which is taken}
+} {*harmonic 2 of bin 16 in 64 samples folds onto Nyquist, bin 32}
 
 harness::refuses thd_too_few {
     bootstrap::thd {0 1 0 -1} 1 {2 3}
@@ -212,7 +212,7 @@ harness::refuses thd_too_few {
 
 harness::refuses thd_garbled_sample {
     bootstrap::thd [lreplace [tone {}] 5 5 x] 31 {2 3}
-} {*sample = "x" is not a number}
+} {*sample 5 is not a number: x}
 
 # Held-sample model
 

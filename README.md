@@ -2,16 +2,16 @@
 
 fietile is a Magic Tcl package for the IHP SG13G2 process that tiles a few leaf cells, drawn by our own paint code, into matched analog structures: device pairs, current mirrors, capacitor arrays, guard rings and shields. Its first user is sar_front, the front end of a 10-bit charge-redistribution SAR ADC running at 100 kS/s from 3.3 V on thick-oxide devices. sar_front holds two bootstrapped sampling switches, the two capacitor DACs and a two-stage dynamic comparator. The SAR logic is not part of the block and lives in the testbenches.
 
-Today the repository holds the package with its commands fie::pair, fie::mirror, fie::ring, fie::caparray and fie::shield, the leaf cells, the comparator's layout with its ring check, the capacitor DAC, its array and switch bank, laid out with its shield check, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, the linearity bench of the two DACs with its Monte Carlo samples, and the sign-off configuration with every row of the specification still open. doc/package.md describes the package's commands, doc/sizing.md explains the sizes, doc/comparator.md the comparator's benches and their results, doc/linearity.md the linearity bench and its results, and doc/cdac.md the DAC array's layout, its extracted weights and the linearity study on them. What is not built yet is listed in signoff/pending.
+Today the repository holds the package with its commands fie::pair, fie::mirror, fie::ring, fie::caparray and fie::shield, the leaf cells, the bootstrapped switch's layout, the comparator's layout with its ring check, the capacitor DAC, its array and switch bank, laid out with its shield check, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, the linearity bench of the two DACs with its Monte Carlo samples, and the sign-off configuration with every row of the specification still open. doc/package.md describes the package's commands, doc/sizing.md explains the sizes, doc/bootsw.md the bootstrapped switch's layout and the strays on its gate and plate, doc/comparator.md the comparator's benches and their results, doc/linearity.md the linearity bench and its results, and doc/cdac.md the DAC array's layout, its extracted weights and the linearity study on them. What is not built yet is listed in signoff/pending.
 
 ## Set-up
 
 Two commands build and check everything from source:
 
-    make sar_front.gds    # every layout that exists, today the leaf cells, the comparator and the DAC
+    make sar_front.gds    # every layout that exists, today the leaf cells, the switch, the comparator and the DAC
     make ci               # the tests, then the whole sign-off, then the open items
 
-`make views` runs the sizing script and writes the schematics from its table into build/views, and `make models` compiles the SAR logic model. `make test` runs the tests alone and ends with a line `N passed, N failed`. `make layout` runs our own layout check, the rings of the comparator that blocks/comparator.tags names and the shields of the DAC array that blocks/cdac.tags names. `make drc`, `make lvs` and `make pex` run one group of the sign-off. After a change to leaf/draw.tcl, the sizing script or a schematic template, `make update` rewrites the committed generated views (leaf cells, sizes table and schematics).
+`make views` runs the sizing script and writes the schematics from its table into build/views, and `make models` compiles the SAR logic model. `make test` runs the tests alone and ends with a line `N passed, N failed`. `make layout` runs our own layout check, the rings of the switch and of the comparator that blocks/bootsw.tags and blocks/comparator.tags name, and the shields of the DAC array that blocks/cdac.tags names. `make drc`, `make lvs` and `make pex` run one group of the sign-off. After a change to leaf/draw.tcl, the sizing script or a schematic template, `make update` rewrites the committed generated views (leaf cells, sizes table and schematics).
 
 ## Using the package
 

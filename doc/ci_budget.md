@@ -35,8 +35,16 @@ On the commit that lays out the DAC with its switch bank, the same run under `ta
 | Tests of the extracted linearity study, `tests/tcl/linearity_extracted.tcl` | under 0.001 |
 | Switch bank tests, `tests/magic/cdac_switches.tcl` | 0.19 |
 | DRC, LVS and PEX of cdac in signoff, alone on two cores | 0.35 |
+| Switch layout, `make build/gds/bootsw.gds` with the leaf cells built already | 0.013 |
+| Ring check of the switch, `checks/layout` with blocks/bootsw.tags | 0.002 |
+| Switch build tests, `tests/magic/bootsw.tcl`, four builds and fourteen refusals | 0.04 |
+| Strays tests, `tests/tcl/strays.tcl` | 0.001 |
+| Extraction of the switch, `signoff extract signoff/sar_front.toml bootsw` | 0.015 |
+| DRC, LVS and PEX of bootsw in signoff, alone on two cores | 0.11 |
 
 We timed the DAC's steps one after another with `/usr/bin/time`. `make build/gds/cdac_array.gds` took 16.9 s for the array alone on three cores of the eight, and 36 s once the same run drew the switch bank and cdac too, on two cores. The shield suites took 2.35 s for tests/magic/shield.tcl and 1.15 s for tests/magic/caparray.tcl, each in Magic as tests/run starts it, and 4.07 s for tests/layout/layout_shield.py. With only cdac laid out, signoff's DRC took 16 s, LVS 3 s and PEX 2 s on two cores.
+
+We timed the switch's steps the same way under `taskset -c 0,1`. `make build/gds/bootsw.gds` took 0.80 s and tests/magic/bootsw.tcl 2.5 s in Magic as tests/run starts it. With only bootsw listed in a copy of the configuration, `signoff run --only drc,lvs,pex -j 2` took 6.8 s, 6 s of it DRC.
 
 ## Smoke decks at schematic level
 

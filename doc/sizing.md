@@ -40,17 +40,19 @@ The gate drive is k·VDD - (1-k)·VIN with k = Cb/(Cb+Cpar), from "Low Power SAR
 | Quantity | Value |
 |---|---|
 | Switch | 12 fingers of 1.0/0.6 um |
-| Cb | 63.4 fF, a 6.45 um plate |
-| Cpar | 29.2 fF, from ngspice of the drawn devices |
-| k | 0.685 at tt |
-| VGS at ss 125 C | 1.98 V at 0.15 V in, 1.73 V at 3.15 V in |
+| Cb | 82.2 fF, a 7.35 um plate |
+| Cpar | 34.3 fF, from ngspice of the drawn devices and the extracted wiring |
+| k | 0.706 at tt |
+| VGS at ss 125 C | 2.12 V at 0.15 V in, 1.78 V at 3.15 V in |
 
 | Predicted THD (dBc) | tt | ss | ff |
 |---|---|---|---|
-| Cb as drawn | -82.6 | -80.1 | -84.3 |
-| Cb cut to a quarter | +5.4 | +4.6 | +7.2 |
+| Cb as drawn | -83.3 | -80.3 | -85.5 |
+| Cb cut to a quarter | +8.8 | -2.4 | +3.7 |
 
-With a quarter of Cb the gate drive falls under the threshold at the top of the input range and the switch stops tracking, so the model predicts that this fault fails the THD row at every corner. The model leaves out the shift of the sampling instant with the input and the droop of the gate over the track phase.
+Cpar is the charge that the boosted node takes over its track voltage. The devices' part comes from an ngspice deck of the drawn devices, and the wiring's part from the extracted bootsw. benches/strays.tcl reads GATE's and PLATE's capacitance to every other net out of it, and the sizing takes 4.55 fF on GATE, which fills from VSS, and 2.39 fF on PLATE, which starts from VDD (bs_gate_wiring and bs_plate_wiring). GATE to PLATE stays with the two nets, and PLATE to BOTTOM lies across Cb, so neither counts. The wiring took the plate from 6.45 um to 7.35 um. The larger plate adds 0.13 fF of fringe to PLATE, which left the side where it was when the sizing ran again.
+
+With a quarter of Cb the gate drive falls near the threshold at the top of the input range and the switch stops tracking there, so the model predicts that this fault fails the THD row at every corner. The model leaves out the shift of the sampling instant with the input and the droop of the gate over the track phase.
 
 ## Comparator
 
