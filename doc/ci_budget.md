@@ -65,8 +65,9 @@ signoff runs each bench that a row names at tt, ss and ff, two runs side by side
 | decision, a hold phase of 300 ns and two conversions of 1.3 us | 3 runs | 50.9 | 1.70 | 1.29 |
 | kickback, a hold phase of 300 ns, two conversions of 1.3 us and two of 1.9 us | 3 runs | 113.8 | 3.79 | 2.90 |
 | noise, .noise, source checks and an S-curve of 204 decisions on the carved comparator | 3 runs | 94.7 | 3.16 | 2.44 |
+| thd, the switch's drive, .noise, a source check and 32 conversions in two parts of 16 | 3 runs | 250.3 | 8.34 | 8.31 |
 
-The plan gives decision and kickback 8 core-minutes on the extracted sar_front and noise 6. We take the extracted block as 1.3 times the schematic, so 6 and about 5 on the schematic, and the three benches take 5.5 and 3.2.
+The plan gives decision and kickback 8 core-minutes on the extracted sar_front and noise 6. We take the extracted block as 1.3 times the schematic, so 6 and about 5 on the schematic, and the three benches take 5.5 and 3.2. We timed the thd bench the same way under `taskset -c 2,3` on the commit that adds it. The plan gives it 12 core-minutes, about 9 on the schematic, and it takes 8.3. Each of its corners runs the source check and the two parts of its record side by side, so the third corner, which runs alone, still keeps both cores busy.
 
 The decision and kickback benches run with reltol=1e-5 and steps of at most 10 ns, which their own comments explain. A decision costs 170 to 270 steps in sar_front at that tolerance, so these benches cost far more per microsecond than the smoke decks. Before this change the decision bench took 5.2 core-minutes and the kickback bench 9.4, with conversions of 10 us and a dropped first one, and the noise bench 42.4 with 86 decisions in sar_front. A decision in sar_front takes about 6 s, and one on the carved comparator 0.3 s to 0.4 s.
 
@@ -76,6 +77,7 @@ The decision and kickback benches run with reltol=1e-5 and steps of at most 10 n
 | linearity, 40 mismatch samples at tt | | | | 6.8 |
 | tail_ratio fault, the decision bench again | | | | about 1.7 |
 | unit_512_both and unit_512_one_side faults, the linearity bench again | | | | about 1 |
+| quarter_cb fault, the thd bench again | | | | about 8.3 |
 
 The linearity times come from `signoff sim signoff/sar_front.toml linearity --schematic`, eight runs side by side on eight cores. A sample took 10.2 s on average and a corner 8 s to 11 s, of which ngspice's setup and device evaluation take most. Each fault runs the bench at the three corners but without the samples.
 
