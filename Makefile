@@ -23,12 +23,12 @@ build/leaf/done: leaf/draw.tcl $(SIZES) sizing/table.tcl $(PACKAGE)
 		|| { grep -a 'draw.tcl:' build/leaf.log; exit 1; }
 	touch $@
 
-build/gds/bootsw.gds: blocks/bootsw.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
+build/gds/bootsw.gds: blocks/bootsw.tcl blocks/route.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
 	mkdir -p build/blocks
 	$(MAGIC) blocks/bootsw.tcl build/blocks $@ </dev/null >build/blocks/bootsw.log 2>&1 \
 		|| { grep -a 'bootsw.tcl:' build/blocks/bootsw.log; exit 1; }
 
-build/gds/comparator.gds: blocks/comparator.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
+build/gds/comparator.gds: blocks/comparator.tcl blocks/route.tcl build/leaf/done $(SIZES) sizing/table.tcl $(PACKAGE)
 	mkdir -p build/blocks
 	$(MAGIC) blocks/comparator.tcl build/blocks $@ </dev/null >build/blocks/comparator.log 2>&1 \
 		|| { grep -a 'comparator.tcl:' build/blocks/comparator.log; exit 1; }

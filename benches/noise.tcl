@@ -327,12 +327,11 @@ proc noise::circuit {mode network clock} {
     return [concat $lines [list "cloadp outp 0 10f" "cloadn outn 0 10f"] $clock]
 }
 
-# The plates' network, read out of the netlist: the units on the DAC's top
-# plate, all of one size, and the sampling switch's device on its output,
-# written with @input and @top for its terminals and its gate on VSS.
-proc noise::network {path} {
+# The subcircuits of a netlist by their name in lower case, each with its
+# ports in upper case and its instance lines as written
+proc noise::subcircuits {caller path} {
     if {![file readable $path]} {
-        error "noise: no netlist at $path"
+        error "$caller: no netlist at $path"
     }
     set channel [open $path r]
     set text [read $channel]
@@ -342,6 +341,7 @@ proc noise::network {path} {
     set name ""
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+            set name [string tolower $name]
             dict set cells $name [dict create ports [string toupper $ports] lines {}]
         } elseif {[regexp -nocase {^\.ends} $line]} {
             set name ""
@@ -349,6 +349,14 @@ proc noise::network {path} {
             dict with cells $name {lappend lines $line}
         }
     }
+    return $cells
+}
+
+# The plates' network, read out of the netlist: the units on the DAC's top
+# plate, all of one size, and the sampling switch's device on its output,
+# written with @input and @top for its terminals and its gate on VSS.
+proc noise::network {path} {
+    set cells [subcircuits noise $path]
     foreach cell {comparator cdac_array bootsw} {
         if {![dict exists $cells $cell]} {
             error "noise: the netlist $path has no subcircuit $cell"

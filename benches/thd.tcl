@@ -208,25 +208,7 @@ proc thd::read_samples {path} {
 # Units of the DAC array on TOP, counted for each bottom net as the DAC
 # names it. A bottom on one of the DAC's ports is a supply of the bench.
 proc thd::groups {path} {
-    if {![file readable $path]} {
-        error "thd: no netlist at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-    set cells [dict create]
-    set name ""
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
-            dict set cells [string tolower $name] [dict create ports [string toupper $ports] lines {}]
-            set name [string tolower $name]
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set name ""
-        } elseif {$name ne "" && [regexp {^[Xx]} $line]} {
-            dict with cells $name {lappend lines [string toupper [string trim $line]]}
-        }
-    }
+    set cells [noise::subcircuits thd $path]
     foreach cell {cdac cdac_array} {
         if {![dict exists $cells $cell]} {
             error "thd: the netlist $path has no subcircuit $cell"
@@ -236,7 +218,7 @@ proc thd::groups {path} {
     # Units
     set units [dict create]
     foreach line [dict get $cells cdac_array lines] {
-        set fields [regexp -all -inline {\S+} $line]
+        set fields [regexp -all -inline {\S+} [string toupper $line]]
         if {[lindex $fields 3] ne "CAP_CMIM"} {
             continue
         }
@@ -254,7 +236,7 @@ proc thd::groups {path} {
     # Pins to the DAC's nets
     set instances {}
     foreach line [dict get $cells cdac lines] {
-        set fields [regexp -all -inline {\S+} $line]
+        set fields [regexp -all -inline {\S+} [string toupper $line]]
         if {[lindex $fields end] eq "CDAC_ARRAY"} {
             lappend instances [lrange $fields 1 end-1]
         }

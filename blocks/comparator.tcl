@@ -3,8 +3,10 @@ package require fietile
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root leaf draw.tcl]
 source [file join $root sizing table.tcl]
+source [file join $root blocks route.tcl]
 
 namespace eval comparator {
+    namespace path ::route
     variable generator blocks/comparator.tcl
     variable tile 0.5
 
@@ -13,7 +15,6 @@ namespace eval comparator {
     # of different nets keep a via pad and the Metal2 spacing apart, and
     # so do the Metal3 tracks.
     variable track_pitch 0.65
-    variable wire_width 0.2
 
     # Finger slots
     # Each slot holds an NMOS finger below the channel, a PMOS finger above
@@ -64,133 +65,14 @@ namespace eval comparator {
     variable shields {
         CLKB {0 2 4}
     }
-
-    variable verticals {}
-    variable pins {}
-    variable vias {}
-}
-
-proc comparator::um {value} {
-    return [format %.3f $value]um
-}
-
-proc comparator::paint_box {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc comparator::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Wires and vias
-
-proc comparator::wire {layer x1 y1 x2 y2} {
-    variable wire_width
-    set half [expr {$wire_width / 2}]
-    if {$x1 != $x2 && $y1 != $y2} {
-        error "comparator::wire: $layer from $x1 $y1 to $x2 $y2 is neither horizontal nor vertical"
-    }
-    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Where two routes meet on one point, the via is placed once.
-proc comparator::stack {x y from to} {
-    variable vias
-    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
-    set lower [lsearch $metals $from]
-    set upper [lsearch $metals $to]
-    if {$lower < 0 || $upper <= $lower} {
-        error "comparator::stack: no stack from $from to $to"
-    }
-    for {set level $lower} {$level < $upper} {incr level} {
-        set via via_m[expr {$level + 1}]m[expr {$level + 2}]
-        set key [list $via [snap $x] [snap $y]]
-        if {![dict exists $vias $key]} {
-            leaf::place $via $x $y
-            dict set vias $key 1
-        }
-    }
-}
-
-# A Metal2 vertical of one net with a via pad at each end, checked against
-# every vertical drawn before.
-proc comparator::vertical {net x y1 y2} {
-    variable verticals
-    set low [expr {min($y1, $y2)}]
-    set high [expr {max($y1, $y2)}]
-    set shapes [list \
-        [list [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high] \
-        [list [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$low + 0.2}]] \
-        [list [expr {$x - 0.2}] [expr {$high - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]]]
-    foreach other $verticals {
-        lassign $other other_net other_x other_low other_high other_shapes
-        if {$other_net eq $net} {
-            continue
-        }
-        foreach shape $shapes {
-            foreach other_shape $other_shapes {
-                if {[apart $shape $other_shape] < 0.21 - 1e-6} {
-                    error "comparator::vertical: $net at x = $x from $low to $high runs into $other_net at x = $other_x from $other_low to $other_high"
-                }
-            }
-        }
-    }
-    lappend verticals [list $net $x $low $high $shapes]
-    wire metal2 $x $low $x $high
-}
-
-# The larger of the two gaps between rectangles, negative where they overlap
-proc comparator::apart {first second} {
-    lassign $first ax1 ay1 ax2 ay2
-    lassign $second bx1 by1 bx2 by2
-    set across [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-    set up [expr {max($by1 - $ay2, $ay1 - $by2)}]
-    return [expr {max($across, $up)}]
-}
-
-# A pin is a point on Metal2 that reaches its net's track.
-proc comparator::pin {net x y} {
-    variable pins
-    dict lappend pins $net [list $x $y]
 }
 
 # Fingers
 
-# The finger's leaf is placed with its box centred on x. A PMOS is flipped
-# so that its gate faces the channel above the NMOS row.
 proc comparator::finger {leaf device nets x y} {
-    set left [expr {$x - 0.49}]
-    if {$device eq "hvp"} {
-        place_oriented $leaf $left [expr {$y + 2.0}] v
-        set column_y [expr {$y + 1.13}]
-        set gate_y [expr {$y + 0.365}]
-        set rail [expr {$y + 2.5}]
-        set supply VDD
-    } else {
-        place_oriented $leaf $left $y ""
-        set column_y [expr {$y + 0.87}]
-        set gate_y [expr {$y + 1.635}]
-        set rail [expr {$y - 0.5}]
-        set supply VSS
-    }
-    lassign $nets left_net gate_net right_net
-
-    # Columns
-    # Each column's via sits 0.1 um outside the contact column, so that its
-    # Metal2 vertical clears the gate's via pad.
-    foreach net [list $left_net $right_net] side {-1 1} {
-        set column [expr {$x + $side * 0.49}]
-        if {$net eq $supply} {
-            paint_box metal1 [expr {$column - 0.08}] $column_y [expr {$column + 0.08}] $rail
-        } else {
-            set pin_x [expr {$x + $side * 0.59}]
-            stack $pin_x $column_y metal1 metal2
-            pin $net $pin_x $column_y
-        }
-    }
+    set column_y [route::finger $leaf $device $nets $x $y]
+    set supply [expr {$device eq "hvp" ? "VDD" : "VSS"}]
+    lassign $nets left_net - right_net
 
     # Axis stub
     # A finger on the axis with a signal on one column and the supply on the
@@ -201,28 +83,6 @@ proc comparator::finger {leaf device nets x y} {
         set net [expr {$left_net eq $supply ? $right_net : $left_net}]
         set side [expr {$left_net eq $supply ? -1 : 1}]
         pin $net [expr {$side * 0.59}] $column_y
-    }
-
-    # Gate
-    stack $x $gate_y metal1 metal2
-    pin $gate_net $x $gate_y
-}
-
-proc comparator::place_oriented {cell x y orientation} {
-    box values 0 0 0 0
-    if {$orientation eq ""} {
-        getcell $cell child 0 0 parent $x $y
-    } else {
-        getcell $cell child 0 0 parent $x $y $orientation
-    }
-}
-
-# A row of tap tiles from x1 to x2, bottom at y
-proc comparator::tap_row {strip x1 x2 y} {
-    variable tile
-    set count [expr {round(($x2 - $x1) / $tile)}]
-    for {set i 0} {$i < $count} {incr i} {
-        leaf::place $strip [format %.3f [expr {$x1 + $i * $tile}]] $y
     }
 }
 
@@ -250,7 +110,7 @@ proc comparator::track_of {net x} {
 # bridge, as its mirror image does, unless the other row's vertical of its
 # net at the same x already continues it.
 proc comparator::route_channel {base} {
-    variable pins
+    namespace upvar ::route pins pins
     variable bridges
     variable shields
     variable track_pitch
@@ -649,7 +509,7 @@ proc comparator::lower {strip_bottom} {
 
 # The outermost pin of a net in the channel
 proc comparator::channel_end {net end} {
-    variable pins
+    namespace upvar ::route pins pins
     set xs [lmap point [dict get $pins $net] {lindex $point 0}]
     return [tcl::mathfunc::$end {*}$xs]
 }
@@ -675,9 +535,7 @@ proc comparator::build {output gds {table ""}} {
 proc comparator::draw {output gds table} {
     variable generator
     variable tile
-    variable verticals {}
-    variable pins {}
-    variable vias {}
+    route::reset
     if {$table eq ""} {
         set table [file join $::root sizing sar_front.sizes]
     }

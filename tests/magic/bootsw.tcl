@@ -1,43 +1,7 @@
 source [file join [file dirname [info script]] .. harness.tcl]
 source [file join [file dirname [info script]] .. rows.tcl]
+source [file join [file dirname [info script]] .. builds.tcl]
 source blocks/bootsw.tcl
-
-# The sizes table with some lines replaced, each given by its pattern
-proc table_with {folder name args} {
-    set channel [open sizing/sar_front.sizes r]
-    set text [read $channel]
-    close $channel
-    foreach {pattern replacement} $args {
-        if {![regsub -line $pattern $text $replacement text]} {
-            error "table_with: no line of the sizes table matches $pattern"
-        }
-    }
-    set file [file join $folder $name]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return $file
-}
-
-proc table_setting {folder args} {
-    set replacements {}
-    set name ""
-    foreach {parameter value} $args {
-        lappend replacements "^\\.param $parameter +=.*\$" ".param $parameter = $value"
-        append name ${parameter}_$value
-    }
-    table_with $folder $name.sizes {*}$replacements
-}
-
-# A build that must fail, and leave the output folder and the GDS unwritten
-proc refuses_clean {name table pattern} {
-    set output [harness::temporary_folder]
-    set gds [file join $output .. [file tail $output].gds]
-    harness::refuses $name {bootsw::build $output $gds $table} $pattern
-    harness::case "$name, nothing written" {
-        list [files_in $output] [file exists $gds]
-    } {{} 0}
-}
 
 # Fingers of each leaf placed in a drawn cell and the cells it places
 proc fingers_in {file} {
@@ -51,43 +15,43 @@ proc fingers_in {file} {
 set tables [harness::temporary_folder]
 
 # Sizes the layout can't draw
-refuses_clean "input of two fingers" [table_setting $tables bs_input_fingers 2 bs_input_w 2e-06] \
+refuses_clean bootsw::build "input of two fingers" [table_setting $tables bs_input_fingers 2 bs_input_w 2e-06] \
     "bootsw: bs_input_fingers = 2, the layout joins XMinput's source to XMdischarge past the strap's end, which takes one finger"
-refuses_clean "fingers not whole" [table_setting $tables bs_bottom_fingers 7.5 bs_bottom_w 7.5e-06] \
+refuses_clean bootsw::build "fingers not whole" [table_setting $tables bs_bottom_fingers 7.5 bs_bottom_w 7.5e-06] \
     "bootsw: bs_bottom_fingers = 7.5 is not a whole number of at least 1"
-refuses_clean "no fingers" [table_setting $tables bs_charge_fingers 0 bs_charge_w 0] \
+refuses_clean bootsw::build "no fingers" [table_setting $tables bs_charge_fingers 0 bs_charge_w 0] \
     "bootsw: bs_charge_fingers = 0 is not a whole number of at least 1"
-refuses_clean "width not its fingers" [table_setting $tables bs_switch_w 1.3e-05] \
+refuses_clean bootsw::build "width not its fingers" [table_setting $tables bs_switch_w 1.3e-05] \
     "bootsw: bs_switch_w = 1.3e-05 is not bs_switch_fingers = 12 fingers of bs_finger_width = 1e-06"
 
 # XMdischarge, XMconnect and XMcharge drop onto the switch's strap, so each
 # must end over it, and the plate well stands past XMdischarge.
-refuses_clean "discharge past the strap" [table_setting $tables bs_discharge_fingers 13 bs_discharge_w 1.3e-05] \
+refuses_clean bootsw::build "discharge past the strap" [table_setting $tables bs_discharge_fingers 13 bs_discharge_w 1.3e-05] \
     "bootsw: XMdischarge's 13 fingers reach past the switch's strap"
-refuses_clean "connect past the strap" [table_setting $tables bs_discharge_fingers 11 bs_discharge_w 1.1e-05] \
+refuses_clean bootsw::build "connect past the strap" [table_setting $tables bs_discharge_fingers 11 bs_discharge_w 1.1e-05] \
     "bootsw: XMconnect's drain stands past the switch's strap"
-refuses_clean "charge past the strap" [table_setting $tables bs_discharge_fingers 8 bs_discharge_w 8e-06] \
+refuses_clean bootsw::build "charge past the strap" [table_setting $tables bs_discharge_fingers 8 bs_discharge_w 8e-06] \
     "bootsw: a gate of XMcharge stands past the switch's strap"
 harness::case "discharge of seven fingers" {
     set output [harness::temporary_folder]
     bootsw::build $output [file join $output bootsw.gds] [table_setting $tables bs_discharge_fingers 7 bs_discharge_w 7e-06]
     dict get [fingers_in [file join $output bs_switch.mag]] hvn_1p0x0p6
 } 20
-refuses_clean "finger with no leaf" [table_setting $tables bs_length 5e-07] \
+refuses_clean bootsw::build "finger with no leaf" [table_setting $tables bs_length 5e-07] \
     "*finger leaf hvn_1p0x0p5 is not drawn*"
-refuses_clean "drawn finger of another size" [table_setting $tables bs_finger_width 2e-06 bs_length 5e-07] \
+refuses_clean bootsw::build "drawn finger of another size" [table_setting $tables bs_finger_width 2e-06 bs_length 5e-07] \
     "bootsw: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for hvn_2p0x0p5"
-refuses_clean "plate under the MIM minimum" [table_setting $tables bs_cb_side 1e-06] \
+refuses_clean bootsw::build "plate under the MIM minimum" [table_setting $tables bs_cb_side 1e-06] \
     "*a MIM of 1.000 x 1.000 um is under the minimum*"
-refuses_clean "plate off grid" [table_setting $tables bs_cb_side 6.451e-06] \
+refuses_clean bootsw::build "plate off grid" [table_setting $tables bs_cb_side 6.451e-06] \
     "*-w*6.451*"
 
 # Tables that can't be read
-refuses_clean "table without the plate side" [table_with $tables short.sizes {^\.param bs_cb_side +=.*$} ""] \
+refuses_clean bootsw::build "table without the plate side" [table_with $tables short.sizes {^\.param bs_cb_side +=.*$} ""] \
     "bootsw: the sizes table gives no bs_cb_side"
-refuses_clean "garbled table" [table_with $tables garbled.sizes {^\.param bs_cb_side +=.*$} ".param bs_cb_side 6.45e-06"] \
+refuses_clean bootsw::build "garbled table" [table_with $tables garbled.sizes {^\.param bs_cb_side +=.*$} ".param bs_cb_side 6.45e-06"] \
     "table::read: * is not a .param line*"
-refuses_clean "missing table" [file join $tables nothing.sizes] "*nothing.sizes*"
+refuses_clean bootsw::build "missing table" [file join $tables nothing.sizes] "*nothing.sizes*"
 
 # The drawn block
 set output [harness::temporary_folder]

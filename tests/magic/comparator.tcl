@@ -1,76 +1,40 @@
 source [file join [file dirname [info script]] .. harness.tcl]
 source [file join [file dirname [info script]] .. rows.tcl]
+source [file join [file dirname [info script]] .. builds.tcl]
 source blocks/comparator.tcl
-
-# The sizes table with some lines replaced, each given by its pattern
-proc table_with {folder name args} {
-    set channel [open sizing/sar_front.sizes r]
-    set text [read $channel]
-    close $channel
-    foreach {pattern replacement} $args {
-        if {![regsub -line $pattern $text $replacement text]} {
-            error "table_with: no line of the sizes table matches $pattern"
-        }
-    }
-    set file [file join $folder $name]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return $file
-}
-
-proc table_setting {folder args} {
-    set replacements {}
-    set name ""
-    foreach {parameter value} $args {
-        lappend replacements "^\\.param $parameter +=.*\$" ".param $parameter = $value"
-        append name ${parameter}_$value
-    }
-    table_with $folder $name.sizes {*}$replacements
-}
-
-# A build that must fail, and leave the output folder and the GDS unwritten
-proc refuses_clean {name table pattern} {
-    set output [harness::temporary_folder]
-    set gds [file join $output .. [file tail $output].gds]
-    harness::refuses $name {comparator::build $output $gds $table} $pattern
-    harness::case "$name, nothing written" {
-        list [files_in $output] [file exists $gds]
-    } {{} 0}
-}
 
 set tables [harness::temporary_folder]
 
 # Sizes the layout can't draw
-refuses_clean "tail ratio not whole" [table_setting $tables cmp_tail_ratio 6.5] \
+refuses_clean comparator::build "tail ratio not whole" [table_setting $tables cmp_tail_ratio 6.5] \
     "comparator: cmp_tail_ratio = 6.5 is not a whole number*"
-refuses_clean "tail ratio zero" [table_setting $tables cmp_tail_ratio 0] \
+refuses_clean comparator::build "tail ratio zero" [table_setting $tables cmp_tail_ratio 0] \
     "comparator: cmp_tail_ratio = 0 is not a whole number*"
-refuses_clean "pair of one finger" [table_setting $tables cmp_pair_fingers 1 cmp_pair_w 1] \
+refuses_clean comparator::build "pair of one finger" [table_setting $tables cmp_pair_fingers 1 cmp_pair_w 1] \
     "comparator: cmp_pair_fingers = 1, the pair is drawn in AABB order, which needs an even number of fingers"
-refuses_clean "pair of three fingers" [table_setting $tables cmp_pair_fingers 3 cmp_pair_w 3] \
+refuses_clean comparator::build "pair of three fingers" [table_setting $tables cmp_pair_fingers 3 cmp_pair_w 3] \
     "comparator: cmp_pair_fingers = 3, the pair is drawn in AABB order, which needs an even number of fingers"
-refuses_clean "pair fingers not whole" [table_setting $tables cmp_pair_fingers 2.5 cmp_pair_w 2.5] \
+refuses_clean comparator::build "pair fingers not whole" [table_setting $tables cmp_pair_fingers 2.5 cmp_pair_w 2.5] \
     "comparator: cmp_pair_fingers = 2.5, the pair is drawn in AABB order, which needs an even number of fingers"
-refuses_clean "pair wider than its fingers" [table_setting $tables cmp_pair_w 3] \
+refuses_clean comparator::build "pair wider than its fingers" [table_setting $tables cmp_pair_w 3] \
     "comparator: cmp_pair_w = 3 is not cmp_pair_fingers = 2 fingers of cmp_nfinger_w = 1"
-refuses_clean "finger with no leaf" [table_setting $tables cmp_nfinger_l 0.5] \
+refuses_clean comparator::build "finger with no leaf" [table_setting $tables cmp_nfinger_l 0.5] \
     "*finger leaf hvn_1p0x0p5 is not drawn*"
-refuses_clean "drawn finger of another size" [table_setting $tables cmp_nfinger_w 2 cmp_nfinger_l 0.5] \
+refuses_clean comparator::build "drawn finger of another size" [table_setting $tables cmp_nfinger_w 2 cmp_nfinger_l 0.5] \
     "comparator: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for hvn_2p0x0p5"
-refuses_clean "PMOS finger of another size" [table_setting $tables cmp_pfinger_w 2 cmp_pfinger_l 0.5] \
+refuses_clean comparator::build "PMOS finger of another size" [table_setting $tables cmp_pfinger_w 2 cmp_pfinger_l 0.5] \
     "comparator: the layout is drawn for 1.0/0.6 um fingers, the sizes table asks for hvp_2p0x0p5"
-refuses_clean "capacitor under the MIM minimum" [table_setting $tables cmp_cint_side 1.0] \
+refuses_clean comparator::build "capacitor under the MIM minimum" [table_setting $tables cmp_cint_side 1.0] \
     "*a MIM of 1.000 x 1.000 um is under the minimum*"
-refuses_clean "capacitor off grid" [table_setting $tables cmp_cint_side 5.951] \
+refuses_clean comparator::build "capacitor off grid" [table_setting $tables cmp_cint_side 5.951] \
     "*-w*5.951*"
 
 # Tables that can't be read
-refuses_clean "table without the capacitor side" [table_with $tables short.sizes {^\.param cmp_cint_side +=.*$} ""] \
+refuses_clean comparator::build "table without the capacitor side" [table_with $tables short.sizes {^\.param cmp_cint_side +=.*$} ""] \
     "comparator: the sizes table gives no cmp_cint_side"
-refuses_clean "garbled table" [table_with $tables garbled.sizes {^\.param cmp_cint_side +=.*$} ".param cmp_cint_side 5.95"] \
+refuses_clean comparator::build "garbled table" [table_with $tables garbled.sizes {^\.param cmp_cint_side +=.*$} ".param cmp_cint_side 5.95"] \
     "table::read: * is not a .param line*"
-refuses_clean "missing table" [file join $tables nothing.sizes] "*nothing.sizes*"
+refuses_clean comparator::build "missing table" [file join $tables nothing.sizes] "*nothing.sizes*"
 
 # The drawn block
 set output [harness::temporary_folder]
