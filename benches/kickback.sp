@@ -76,12 +76,17 @@ rbleedn xdut.vtop_n vcm 1e12
 .control
 set num_threads=1
 
-* The same tolerance, step limit and operating point as the decision bench
+* The same tolerance and operating point as the decision bench
 option reltol=1e-5
 option noopiter
 
+* Steps of at most 5 ns here, where the decision bench takes 10 ns. With
+* the switch's plate at 7.35 um and steps of up to 10 ns, the run at ff
+* stopped in the second decision at +3.0 V with a time step too small at
+* node ibias, and with 5 ns every decision came out within 0.1 ns of the
+* runs that got through.
 save v(vdd) v(cmpclk) v(outp) v(outn) v(xdut.vtop_p) v(xdut.vtop_n)
-tran 1n $&stop 0 10n
+tran 1n $&stop 0 5n
 
 set wr_singlescale
 set wr_vecnames

@@ -207,7 +207,8 @@ or run that now covers it. Where that part does not exist yet, the entry says
        signoff/sar_front.toml kickback --schematic` on the commit that
        brings in the cross pull-downs). The bench rebuilt for its cost
        gives 0.070, 0.042 and 0.101 LSB, and 1.02, 0.96 and 1.02 times the
-       model.
+       model, and with steps of at most 5 ns 0.068, 0.043 and 0.101 LSB,
+       and 0.99, 0.99 and 1.02 times the model.
 
 Review of the repaired comparator
 ---------------------------------

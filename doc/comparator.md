@@ -6,7 +6,7 @@ Three benches hold the comparator to its rows. The decision and kickback benches
 
 ## Results on the schematic
 
-Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic`, the three corners side by side, on the commit that rebuilds the benches for their cost. The noise figures are in the section on noise.
+Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic`, the three corners side by side, the decision figures on the commit that rebuilds the benches for their cost and the kickback figures on the commit that takes the kickback bench's steps to 5 ns. The noise figures are in the section on noise.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
@@ -14,14 +14,14 @@ Each figure comes from `signoff sim signoff/sar_front.toml BENCH --schematic`, t
 | decision.held_pos_lsb | | 0.4998 | 0.4999 | 0.4998 |
 | decision.held_neg_lsb | | -0.4999 | -0.4999 | -0.4999 |
 | decision.model_ratio | 0.67 to 1.5 | 0.896 | 0.970 | 0.784 |
-| kickback.peak_pos_lsb, at +0.5 LSB | | 0.068 | 0.042 | 0.098 |
-| kickback.peak_neg_lsb, at -0.5 LSB | | 0.070 | 0.042 | 0.101 |
-| kickback.left_pos_lsb, left after +3.0 V | | 0.0070 | 0.0011 | 0.0159 |
-| kickback.left_neg_lsb, left after -3.0 V | | 0.0072 | 0.0002 | 0.0158 |
-| kickback.kick_lsb | max 0.25 LSB | 0.070 | 0.042 | 0.101 |
-| kickback.model_ratio | 0.67 to 1.5 | 1.025 | 0.963 | 1.019 |
+| kickback.peak_pos_lsb, at +0.5 LSB | | 0.066 | 0.042 | 0.100 |
+| kickback.peak_neg_lsb, at -0.5 LSB | | 0.068 | 0.043 | 0.101 |
+| kickback.left_pos_lsb, left after +3.0 V | | 0.0116 | 0.0094 | 0.0136 |
+| kickback.left_neg_lsb, left after -3.0 V | | 0.0116 | 0.0093 | 0.0139 |
+| kickback.kick_lsb | max 0.25 LSB | 0.068 | 0.043 | 0.101 |
+| kickback.model_ratio | 0.67 to 1.5 | 0.989 | 0.990 | 1.019 |
 
-The decision row passes with half of its limit to spare, and the decision time stays within the plan's budget of 150 ns at every corner. The kickback row passes with 2.5 times margin at ff, its worst corner, where the peak sits at the plan's budget of 0.1 LSB. The error left after a full-scale residue is a tenth of the peak or less. All these rows stay open until sar_front is drawn and extracted.
+The decision row passes with half of its limit to spare, and the decision time stays within the plan's budget of 150 ns at every corner. The kickback row passes with 2.5 times margin at ff, its worst corner, where the peak sits at the plan's budget of 0.1 LSB. The error left after a full-scale residue is a fifth of the peak or less. All these rows stay open until sar_front is drawn and extracted.
 
 ## Decision time
 
@@ -29,7 +29,7 @@ The decision bench holds +0.5 LSB and then -0.5 LSB (LSB = 6.0 V / 2048) in two 
 
 The hand calculation is C·swing/(Itail/2) + τ·ln(VDD/(gain·0.5 LSB)) with the integration capacitance, swing, tail current, latch time constant and gm/Id of the sizes table. The table gives C and τ at their worst corner only, so the calculation is slow at tt and ff. The bench also comes out faster because the tail mirror's output fingers sit at a higher VDS than its diode and carry about 11% more than six times IBIAS. Our own row decision_model holds the ratio between 0.67 and 1.5, which a factor of 2 in either the bench or the table would break.
 
-These decisions need care in ngspice. They rest on a few hundred microvolts between nodes near 1.65 V, and ngspice's Newton tolerance is reltol times the node voltage. On the first comparator, with the configuration's reltol=1e-4 and steps of up to 5 ns, both decisions at ff came out the wrong way, and with steps of up to 20 ns the same happened at tt. Steps of at most 2 ns with reltol=1e-4 gave decisions of the right sense at all three corners, and reltol=1e-5 with steps of at most 10 ns gave the same times within 0.3 ns. The decision and kickback benches run at the latter.
+These decisions need care in ngspice. They rest on a few hundred microvolts between nodes near 1.65 V, and ngspice's Newton tolerance is reltol times the node voltage. On the first comparator, with the configuration's reltol=1e-4 and steps of up to 5 ns, both decisions at ff came out the wrong way, and with steps of up to 20 ns the same happened at tt. Steps of at most 2 ns with reltol=1e-4 gave decisions of the right sense at all three corners, and reltol=1e-5 with steps of at most 10 ns gave the same times within 0.3 ns. The decision and kickback benches run at the latter, and the kickback bench at steps of at most 5 ns. Once the bootstrap plate grew to 7.35 um, its run at ff with steps of up to 10 ns stopped in the second decision at +3.0 V with a time step too small at the node IBIAS, and at 5 ns its decisions at ff came out within 0.1 ns of the decisions that the stopped run had taken.
 
 ### Operating point and timeline
 
@@ -52,7 +52,7 @@ We ran both benches with `signoff sim signoff/sar_front.toml BENCH --schematic` 
 | kickback | -3.0 V, first | OUTN | 22.05, 21.93 | 29.16, 29.02 | 13.67, 13.65 |
 | kickback | -3.0 V, second | OUTN | 21.91, 21.90 | 28.95, 28.94 | 13.64, 13.63 |
 
-The peaks at ±0.5 LSB moved by at most 0.003 LSB. The error left after a full-scale residue fell from 0.052 to 0.001 LSB at ss, as the drift went away, and moved by at most 0.0013 LSB at tt and ff.
+The peaks at ±0.5 LSB moved by at most 0.003 LSB. The error left after a full-scale residue fell from 0.052 to 0.001 LSB at ss, as the drift went away, and moved by at most 0.0013 LSB at tt and ff. With steps of at most 5 ns it reads 0.009 to 0.014 LSB at the three corners, so at this level it rests on the simulator's steps as much as on the circuit.
 
 ## Kickback
 
@@ -79,7 +79,7 @@ We chose the fourth. Each latch output drives two pull-downs, one on each integr
 
 ### The model
 
-Our own row kickback_model holds the bench's peak at ±0.5 LSB to a second simulation in sizing/comparator.tcl. It runs the comparator rendered from its schematic at the sizes just chosen on the top plates of two DAC sides parked at VCM, each group's units lumped into one cap_cmim with m, without the sampling switches, and decides once at +0.5 LSB. The plates hold their level through 1 Gohm, whose time constant of 12 ms is far beyond the cycle. It gives 0.068, 0.044 and 0.099 LSB at tt, ss and ff (cmp_kick_lsb_tt, _ss and _ff), and the bench comes out at 1.02, 0.96 and 1.02 times that. The plan's first model, Q/(Cu·VREF), spread the charge over the whole of Ct and came out 8 to 10 times under the old peak. The new model shares the circuit with the bench, so it catches a fault in the bench's reading, its timing or its LSB, but not in the circuit itself.
+Our own row kickback_model holds the bench's peak at ±0.5 LSB to a second simulation in sizing/comparator.tcl. It runs the comparator rendered from its schematic at the sizes just chosen on the top plates of two DAC sides parked at VCM, each group's units lumped into one cap_cmim with m, without the sampling switches, and decides once at +0.5 LSB. The plates hold their level through 1 Gohm, whose time constant of 12 ms is far beyond the cycle. It gives 0.068, 0.044 and 0.099 LSB at tt, ss and ff (cmp_kick_lsb_tt, _ss and _ff), and the bench comes out at 0.99, 0.99 and 1.02 times that. The plan's first model, Q/(Cu·VREF), spread the charge over the whole of Ct and came out 8 to 10 times under the old peak. The new model shares the circuit with the bench, so it catches a fault in the bench's reading, its timing or its LSB, but not in the circuit itself.
 
 ## Noise
 
@@ -160,7 +160,7 @@ The dummies of the pair and the mirror have all four terminals on VSS, and the s
 
 ### The pair
 
-The pair is AABB rather than the common-centroid ABBA. The cross pull-downs cancel their edge on the top plates only as far as DP couples to INP as DN does to INN. In ABBA, A holds the two drains at the ends of the row and B one shared drain in the middle, and fie::pair puts DB's bus between DA's and S. The extracted comparator then had 0.202 fF from DP to INP against 0.058 fF from DN to INN, and with it in place of the schematic's comparator the kickback deck peaked at 0.114 LSB at +0.5 LSB against 0.070 LSB at -0.5 LSB at ss, and at 0.141 LSB at tt (the runs of Figures after extraction). AABB is its own mirror image with A and B swapped, and both couplings come out at 0.118 fF. The centroids of A and B then lie two finger pitches apart, about 2 um, so a gradient across the pair adds an offset in proportion to that short distance, small beside the random mismatch of fingers this size (the offset study stands in signoff/pending).
+The pair is AABB rather than the common-centroid ABBA. The cross pull-downs cancel their edge on the top plates only as far as DP couples to INP as DN does to INN. In ABBA, A holds the two drains at the ends of the row and B one shared drain in the middle, and fie::pair puts DB's bus between DA's and S. The extracted comparator then had 0.202 fF from DP to INP against 0.058 fF from DN to INN, and with it in place of the schematic's comparator the kickback deck peaked at 0.114 LSB at +0.5 LSB against 0.070 LSB at -0.5 LSB at ss, and at 0.141 LSB at tt (the runs of Figures after extraction). AABB is its own mirror image with A and B swapped, and both couplings come out at 0.118 fF. The centroids of A and B then lie two finger pitches apart, about 2 um, so a gradient across the pair adds an offset in proportion to that short distance, small beside the random mismatch of fingers this size (see Conversion, Offset over mismatch).
 
 ### The channel
 
