@@ -2,7 +2,7 @@
 
 fietile is a Magic Tcl package for the IHP SG13G2 process that tiles a few leaf cells, drawn by our own paint code, into matched analog structures: device pairs, current mirrors, capacitor arrays, guard rings and shields. Its first user is sar_front, the front end of a 10-bit charge-redistribution SAR ADC running at 100 kS/s from 3.3 V on thick-oxide devices. sar_front holds two bootstrapped sampling switches, the two capacitor DACs and a two-stage dynamic comparator. The SAR logic is not part of the block and lives in the testbenches.
 
-Today the repository holds the package with its commands fie::pair, fie::mirror, fie::ring, fie::caparray and fie::shield, the leaf cells, the bootstrapped switch's layout, the comparator's layout with its ring check, the capacitor DAC, its array and switch bank, laid out with its shield check, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, the thd bench of the held sample, the linearity bench of the two DACs with its Monte Carlo samples, and the sign-off configuration with every row of the specification still open. doc/package.md describes the package's commands, doc/sizing.md explains the sizes, doc/bootsw.md the bootstrapped switch's layout, the strays on its gate and plate and the thd bench with its results, doc/comparator.md the comparator's benches and their results, doc/linearity.md the linearity bench and its results, and doc/cdac.md the DAC array's layout, its extracted weights and the linearity study on them. What is not built yet is listed in signoff/pending.
+Today the repository holds the package with its commands fie::pair, fie::mirror, fie::ring, fie::caparray and fie::shield, the leaf cells, the bootstrapped switch's layout, the comparator's layout with its ring check, the capacitor DAC, its array and switch bank, laid out with its shield check, the sizing script with its table, the schematics of every block, the SAR logic model, a smoke deck for each block, the comparator's decision, kickback and noise benches, the thd bench of the held sample, the linearity bench of the two DACs with its Monte Carlo samples, and the sign-off configuration with every row of the specification still open. doc/package.md describes the package's commands, doc/sizing.md explains the sizes, doc/bootsw.md the bootstrapped switch's layout, the strays on its gate and plate and the thd bench with its results, doc/comparator.md the comparator's benches and their results, doc/linearity.md the linearity bench and its results, doc/cdac.md the DAC array's layout, its extracted weights and the linearity study on them, and doc/conversion.md the comparator's offset over mismatch in the whole block. What is not built yet is listed in signoff/pending.
 
 ## Set-up
 

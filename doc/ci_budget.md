@@ -63,11 +63,11 @@ signoff runs each bench that a row names at tt, ss and ff, two runs side by side
 | Bench | Three corners | Wall time on 2 cores, s | Core-minutes | CPU time, core-minutes |
 |---|---|---|---|---|
 | decision, a hold phase of 300 ns and two conversions of 1.3 us | 3 runs | 50.9 | 1.70 | 1.29 |
-| kickback, a hold phase of 300 ns, two conversions of 1.3 us and two of 1.9 us | 3 runs | 113.8 | 3.79 | 2.90 |
+| kickback, a hold phase of 300 ns, two conversions of 1.3 us and two of 1.9 us, steps of at most 5 ns | 3 runs | 112.4 | 3.75 | 2.79 |
 | noise, .noise, source checks and an S-curve of 204 decisions on the carved comparator | 3 runs | 94.7 | 3.16 | 2.44 |
 | thd, the switch's drive, .noise, a source check and 32 conversions in two parts of 16 | 3 runs | 250.3 | 8.34 | 8.31 |
 
-The plan gives decision and kickback 8 core-minutes on the extracted sar_front and noise 6. We take the extracted block as 1.3 times the schematic, so 6 and about 5 on the schematic, and the three benches take 5.5 and 3.2. We timed the thd bench the same way under `taskset -c 2,3` on the commit that adds it. The plan gives it 12 core-minutes, about 9 on the schematic, and it takes 8.3. Each of its corners runs the source check and the two parts of its record side by side, so the third corner, which runs alone, still keeps both cores busy.
+The plan gives decision and kickback 8 core-minutes on the extracted sar_front and noise 6. We take the extracted block as 1.3 times the schematic, so 6 and about 5 on the schematic, and the three benches take 5.5 and 3.2. The kickback row comes from the same command under `taskset -c 6,7` on the commit that takes its steps to 5 ns. We timed the thd bench the same way under `taskset -c 2,3` on the commit that adds it. The plan gives it 12 core-minutes, about 9 on the schematic, and it takes 8.3. Each of its corners runs the source check and the two parts of its record side by side, so the third corner, which runs alone, still keeps both cores busy.
 
 The decision and kickback benches run with reltol=1e-5 and steps of at most 10 ns, which their own comments explain. A decision costs 170 to 270 steps in sar_front at that tolerance, so these benches cost far more per microsecond than the smoke decks. Before this change the decision bench took 5.2 core-minutes and the kickback bench 9.4, with conversions of 10 us and a dropped first one, and the noise bench 42.4 with 86 decisions in sar_front. A decision in sar_front takes about 6 s, and one on the carved comparator 0.3 s to 0.4 s.
 
@@ -85,12 +85,13 @@ The extracted sar_front keeps the same transistors and adds resistors and capaci
 
 ## Studies outside CI
 
-The linearity study on the extracted array runs the linearity bench again on the run folders of a schematic run, with the extracted cdac_array in place of the schematic's. The excursion case runs two conversions of sar_front at three corners. Neither is part of `make ci`.
+The linearity study on the extracted array runs the linearity bench again on the run folders of a schematic run, with the extracted cdac_array in place of the schematic's. The excursion case runs two conversions of sar_front at three corners. The offset study runs nine conversions of sar_front in each of 40 mismatch samples at tt, under `taskset -c 0,1,2,3` while another simulation shared one of those cores. None of them is part of `make ci`.
 
 | Study | Runs | Wall time |
 |---|---|---|
 | linearity with the extracted cdac_array, tt, ss, ff and 40 samples at tt | 43, four side by side on four cores | 238.5 s |
 | the schematic run it starts from, `signoff sim signoff/sar_front.toml linearity --schematic -j 4` | 43, four side by side on four cores | 184.6 s |
 | excursion, `signoff sim benches/excursion.toml excursion --schematic` | 3, side by side on three cores | 255 s |
+| offset, `signoff sim signoff/sar_front.toml offset --schematic --corner tt --samples 40 -j 4` | 40, four side by side on four cores | 1700 s, 84.7 core-minutes of CPU time |
 
 Each switch of the DAC is one kit device with m set to its fingers. When the schematic repeated an instance a finger, the 512 group alone had 87 switch devices, and a linearity run took about 39 s against 17 s now.
