@@ -6,6 +6,8 @@ With the noise bench in signoff's runs, we ran `.ci/run` in a clean clone with a
 
 On the commit that brings in the comparator's cross pull-downs and its pair of two fingers, the same run under `taskset -c 6,7` took 51.0 minutes (`make ci took 3061 s`), while other simulations kept the other six cores busy. The build, the tests and the layout check took 13.5 minutes together, signoff's spec check 32.7 minutes with the DRC, LVS and PEX of the eleven cells running beside it for their first 9 minutes, and its faults check 4.8 minutes.
 
+With the switch laid out, the thd bench and the quarter_cb fault in, on the commit that adds the offset study, the same run under `taskset -c 6,7` took 30.5 minutes (`make ci took 1829 s`). signoff's spec check took 13.2 minutes with the DRC, LVS and PEX of the twelve cells beside it for their first 5 minutes, and its faults check 6.9 minutes. The tests printed 1336 passed, 0 failed and 7 listed misses.
+
 On the commit that rebuilds the comparator's benches for their cost, the same run under `taskset -c 6,7` took 19.0 minutes (`make ci took 1140 s`), while helpers' runs kept four to six of the other cores busy. signoff's spec check took 7.8 minutes, against 32.7 minutes on the commit before, and its faults check 2.3 minutes. The tests printed 1113 passed, 0 failed and 7 listed misses.
 
 On the commit that lays out the DAC with its switch bank, the same run under `taskset -c 6,7` took 44.6 minutes (`make ci took 2675 s`). The tests took 13.5 minutes, signoff's spec check 29.6 minutes with the DRC, LVS and PEX of the eleven cells running beside it for their first 9 minutes, and its faults check 4.3 minutes. Another signoff run shared the machine for the first 20 minutes. On the commit before it, 41a6ebc, the run took 36.1 minutes (`make ci took 2166 s`).
