@@ -365,3 +365,23 @@ A second reading of the plan and the specification raised the cases below.
        parasitic_twelve_percent, parasitic_below_clipping and
        parasitic_past_clipping). Not built yet: the carry bench and the
        full_scale_headroom row.
+
+Reading of the documents
+------------------------
+
+A reading of the documents against the block raised the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - What we changed
+     - Covered by
+   * - 1
+     - Sizing's Current section read as the block's current, though its
+       3.31 uA is the sizing estimate and extraction raises it.
+     - The total line says estimated on the schematic, and a sentence says
+       the block is not measured yet.
+     - Sizing, Current
