@@ -83,6 +83,6 @@ The kickback model decides once at +0.5 LSB on a deck of the comparator as its s
 | Both switches | 0.58 uA |
 | Total, estimated on the schematic | 3.31 uA, against the 15 uA row |
 
-These are the sizing script's estimates on the schematic. The block's current is not measured yet, and after extraction the comparator alone draws 1.53 uA against 1.15 uA on the schematic (Comparator, Figures after extraction), so the block will draw more.
+The block's current is not measured yet, and after extraction the comparator alone draws 1.53 uA against 1.15 uA on the schematic (Comparator, Figures after extraction), so the block will draw more.
 
 The DAC current is the charge that VREF delivers over 64 conversions of a full-scale sine at 31/64 of fs, with the reset to VCM at the end of each conversion. The two arrays move in opposite directions, so the charges that VCM gives and takes cancel at every step.
